@@ -1,0 +1,44 @@
+* ketlev tc_search: integrator time constants after the search
+
+.include fixture.spice
+.include ../ip/integ1.spice
+.include ../ip/integ2.spice
+.include ../ip/tc_replica.spice
+
+* design time constants: Rin*C1 and R2*C2 at code 6
+.param tau1_nominal = 1u
+.param tau2_nominal = 1u
+.param step_time = 15u
+.param step_input = 0.05
+.param bridge_mid = 2.5
+
+xbias VREF VCM IB1 IB2 IB3 IB4 IB5 IB6 IB7 IB8 IB9 IB10 VDDA 0 bias
+xreplica VREF CLK TC_CHARGE TC_RESET T0 T1 T2 T3 TC_CMP IB9 VDDA VDD 0 tc_replica
+
+* integrators on the searched code, each with its own input step
+vstep_p step_p 0 pwl(0 0.9 {step_time} 0.9 {step_time+10n} {0.9+step_input})
+vstep_n step_n 0 pwl(0 0.9 {step_time} 0.9 {step_time+10n} {0.9-step_input})
+rsource_p step_p in_p 50
+rsource_n step_n in_n 50
+vbridge bridge 0 {bridge_mid}
+rbridge_p bridge fb_p 1
+rbridge_n bridge fb_n 1
+xinteg1 in_p in_n fb_p fb_n integ1_p integ1_n VCM IB1 HOLD T0 T1 T2 T3 VDDA VDD 0 integ1
+xinteg2 in_p in_n integ2_p integ2_n VCM IB2 HOLD T0 T1 T2 T3 VDDA VDD 0 integ2
+* next-stage loads
+cload1_p integ1_p 0 100f
+cload1_n integ1_n 0 100f
+cload2_p integ2_p 0 200f
+cload2_n integ2_n 0 200f
+
+.tran 5n 18u
+.meas tran hold_fall when v(hold)={vdd/2} fall=1
+.meas tran code find par('(8*v(t3)+4*v(t2)+2*v(t1)+v(t0))/vdd') at={step_time}
+.meas tran integ1_start find v(integ1_p,integ1_n) at={step_time+0.5u}
+.meas tran integ1_end find v(integ1_p,integ1_n) at={step_time+2.5u}
+.meas tran integ2_start find v(integ2_p,integ2_n) at={step_time+0.5u}
+.meas tran integ2_end find v(integ2_p,integ2_n) at={step_time+2.5u}
+.meas tran tau1_us param='2*step_input*2/abs(integ1_end-integ1_start)'
+.meas tran tau2_us param='2*step_input*2/abs(integ2_end-integ2_start)'
+.meas tran tau_error_pct param='100*max(abs(tau1_us*1e-6/tau1_nominal-1),abs(tau2_us*1e-6/tau2_nominal-1))'
+.end

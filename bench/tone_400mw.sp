@@ -1,0 +1,18 @@
+* ketlev tone_400mw: load power and output common mode at 20 kHz and 0.4 W
+
+.include harness.spice
+
+* 0.894 V peak differential in gives 3.58 V peak out, 0.4 W in 16 ohm
+.param tone_input = 0.447
+vaudio_p audio_p 0 sin({audio_common} {tone_input} 20k)
+vaudio_n audio_n 0 sin({audio_common} {-tone_input} 20k)
+
+.tran 5n 69u
+.control
+save v(outp) v(outn) v(inp) v(inn) v(hold) v(pvdd) i(lspeaker)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata tone_400mw.txt v(outp) v(outn) v(inp) v(inn) v(hold) v(pvdd) i(lspeaker)
+.endc
+.end

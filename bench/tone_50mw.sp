@@ -1,0 +1,23 @@
+* ketlev tone_50mw: small-step overshoot, then the gain at 20 kHz and 50 mW
+
+.include harness.spice
+
+* 0.1 V differential step in, then a 0.316 V peak tone (1.26 V peak out, 50 mW in 16 ohm)
+.param step_input = 0.05
+.param step_time = 19u
+.param tone_time = 25u
+.param tone_input = 0.158
+vstep_p audio_p tone_p pwl(0 {audio_common} {step_time} {audio_common} {step_time+20n} {audio_common+step_input} {tone_time} {audio_common+step_input} {tone_time+20n} {audio_common})
+vtone_p tone_p 0 sin(0 {tone_input} 20k {tone_time})
+vstep_n audio_n tone_n pwl(0 {audio_common} {step_time} {audio_common} {step_time+20n} {audio_common-step_input} {tone_time} {audio_common-step_input} {tone_time+20n} {audio_common})
+vtone_n tone_n 0 sin(0 {-tone_input} 20k {tone_time})
+
+.tran 5n 77u
+.control
+save v(outp) v(outn) v(inp) v(inn) v(hold) v(pvdd) i(lspeaker)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata tone_50mw.txt v(outp) v(outn) v(inp) v(inn) v(hold) v(pvdd) i(lspeaker)
+.endc
+.end

@@ -1,0 +1,69 @@
+#!/usr/bin/env python3
+"""Idle current, offset, efficiency and load power from the dc_load waveforms."""
+
+import argparse
+import sys
+
+import waveforms
+
+SUPPLIES = ("pvdd", "vdda", "vdd")
+
+
+def supply_power(columns, supply, start, stop):
+    """Mean power into the IP from one supply: pin voltage times the current its source delivers."""
+    time = columns["time"]
+    delivered = -columns[f"i(v{supply})"]
+    return waveforms.mean(time, columns[f"v({supply})"] * delivered, start, stop)
+
+
+def supply_current(columns, supply, start, stop):
+    return waveforms.mean(columns["time"], -columns[f"i(v{supply})"], start, stop)
+
+
+def measure(columns, idle, loaded, resistance, settle=5e-6):
+    waveforms.hold_released(columns, min(idle[0], loaded[0]), settle)
+    time = columns["time"]
+    output = columns["v(outp)"] - columns["v(outn)"]
+    results = {}
+
+    # Idle window
+    results["iq_ma"] = 1e3 * sum(supply_current(columns, supply, *idle) for supply in SUPPLIES)
+    results["offset_mv"] = 1e3 * waveforms.mean(time, output, *idle)
+    pvdd = waveforms.mean(time, columns["v(pvdd)"], *idle)
+    results["idle_edges"] = sum(waveforms.crossings(time, columns[node], level * pvdd, *idle)
+                                for node in ("v(outp)", "v(outn)") for level in (0.25, 0.75))
+
+    # Loaded window
+    current = columns["i(lspeaker)"]
+    load = resistance * waveforms.mean(time, current * current, *loaded)
+    supplied = sum(supply_power(columns, supply, *loaded) for supply in SUPPLIES)
+    if supplied <= 0:
+        raise waveforms.WaveformError("the supplies deliver no power in the loaded window")
+    results["load_w"] = load
+    results["supply_w"] = supplied
+    results["efficiency_pct"] = 100 * load / supplied
+    return results
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("waveform")
+    parser.add_argument("--idle", nargs=2, type=float, required=True, metavar=("START", "STOP"))
+    parser.add_argument("--loaded", nargs=2, type=float, required=True, metavar=("START", "STOP"))
+    parser.add_argument("--resistance", type=float, default=16.0)
+    args = parser.parse_args(argv)
+    needed = ["time", "v(outp)", "v(outn)", "v(hold)", "i(lspeaker)"]
+    needed += [name for supply in SUPPLIES for name in (f"v({supply})", f"i(v{supply})")]
+    print(f"efficiency: reading {args.waveform}", file=sys.stderr)
+    try:
+        results = measure(waveforms.read(args.waveform, needed), args.idle, args.loaded, args.resistance)
+    except waveforms.WaveformError as error:
+        print(f"Error: {error}")
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
