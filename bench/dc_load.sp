@@ -8,7 +8,7 @@
 vaudio_p audio_p 0 pwl(0 {audio_common} {load_time} {audio_common} {load_time+1u} {audio_common+load_input})
 vaudio_n audio_n 0 pwl(0 {audio_common} {load_time} {audio_common} {load_time+1u} {audio_common-load_input})
 
-.tran 5n 46u
+.tran 20n 46u
 .control
 save v(outp) v(outn) v(hold) v(pvdd) v(vdda) v(vdd) i(vpvdd) i(vvdda) i(vvdd) i(lspeaker)
 run

@@ -13,7 +13,7 @@
 vaudio_p audio_p 0 {audio_common+input}
 vaudio_n audio_n 0 {audio_common-input}
 
-.tran 5n 66u
+.tran 20n 66u
 .meas tran hold_fall when v(hold)={vdd/2} fall=1
 .meas tran running_mv avg par('1000*(v(outp)-v(outn))') from=40u to=44u
 .meas tran vdd_late_mv avg par('1000*abs(v(outp)-v(outn))') from=5u to=20u

@@ -7,7 +7,7 @@
 
 * design time constants: Rin*C1 and R2*C2 at code 6
 .param tau1_nominal = 1u
-.param tau2_nominal = 1u
+.param tau2_nominal = 2.449u
 .param step_time = 15u
 .param step_input = 0.05
 .param bridge_mid = 2.5
@@ -31,13 +31,13 @@ cload1_n integ1_n 0 100f
 cload2_p integ2_p 0 200f
 cload2_n integ2_n 0 200f
 
-.tran 5n 18u
+.tran 20n 18u
 .meas tran hold_fall when v(hold)={vdd/2} fall=1
 .meas tran code find par('(8*v(t3)+4*v(t2)+2*v(t1)+v(t0))/vdd') at={step_time}
-.meas tran integ1_start find v(integ1_p,integ1_n) at={step_time+0.5u}
-.meas tran integ1_end find v(integ1_p,integ1_n) at={step_time+2.5u}
-.meas tran integ2_start find v(integ2_p,integ2_n) at={step_time+0.5u}
-.meas tran integ2_end find v(integ2_p,integ2_n) at={step_time+2.5u}
+.meas tran integ1_start find par('v(integ1_p)-v(integ1_n)') at={step_time+0.5u}
+.meas tran integ1_end find par('v(integ1_p)-v(integ1_n)') at={step_time+2.5u}
+.meas tran integ2_start find par('v(integ2_p)-v(integ2_n)') at={step_time+0.5u}
+.meas tran integ2_end find par('v(integ2_p)-v(integ2_n)') at={step_time+2.5u}
 .meas tran tau1_us param='2*step_input*2/abs(integ1_end-integ1_start)'
 .meas tran tau2_us param='2*step_input*2/abs(integ2_end-integ2_start)'
 .meas tran tau_error_pct param='100*max(abs(tau1_us*1e-6/tau1_nominal-1),abs(tau2_us*1e-6/tau2_nominal-1))'

@@ -7,7 +7,7 @@
 vaudio_p audio_p 0 sin({audio_common} {tone_input} 20k)
 vaudio_n audio_n 0 sin({audio_common} {-tone_input} 20k)
 
-.tran 5n 69u
+.tran 20n 69u
 .control
 save v(outp) v(outn) v(inp) v(inn) v(hold) v(pvdd) i(lspeaker)
 run

@@ -12,7 +12,7 @@ vtone_p tone_p 0 sin(0 {tone_input} 20k {tone_time})
 vstep_n audio_n tone_n pwl(0 {audio_common} {step_time} {audio_common} {step_time+20n} {audio_common-step_input} {tone_time} {audio_common-step_input} {tone_time+20n} {audio_common})
 vtone_n tone_n 0 sin(0 {-tone_input} 20k {tone_time})
 
-.tran 5n 77u
+.tran 20n 77u
 .control
 save v(outp) v(outn) v(inp) v(inn) v(hold) v(pvdd) i(lspeaker)
 run

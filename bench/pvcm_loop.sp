@@ -1,0 +1,34 @@
+* PVCM buffer loop phase margin
+.include ../ip/pvcm_buffer.spice
+.param esr=0.01
+
+* supply and the off-chip capacitor with its ESR
+Vpvdd PVDD 0 {pvdd}
+Cext PVCM esr 1u
+Resr esr 0 {esr}
+
+* Middlebrook voltage injection at the output pin: the buffer senses its own pin, so the loop
+* closes through the capacitor, and the return ratio is -v(PVCM)/v(PVCM_PIN).
+Xbuffer PVCM_PIN PVDD 0 pvcm_buffer
+Vinject PVCM PVCM_PIN DC 0 AC 1
+
+.control
+set num_threads=1
+save PVCM PVCM_PIN
+ac dec 40 1 100meg
+let loop = -v(PVCM)/v(PVCM_PIN)
+let loop_db = db(loop)
+let loop_deg = 180/pi*cph(loop)
+meas ac f_unity when loop_db=0 fall=1
+meas ac phase_unity find loop_deg at=f_unity
+meas ac phase_dc find loop_deg at=1
+meas ac gain_dc find loop_db at=1
+* Count the phase from its value at 1 Hz, where the capacitor alone sets about -90 deg.
+let turns = floor((phase_dc+180)/360)
+let pm = 180 + phase_unity - 360*turns
+let unity_khz = f_unity/1e3
+echo "dc_loop_gain_db = $&gain_dc"
+echo "unity_khz = $&unity_khz"
+echo "pm_deg = $&pm"
+.endc
+.end
