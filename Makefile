@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 PYTHON ?= python3
 
 WHOLE_DRIVER := dc_load tone_50mw tone_400mw supply_loss
-BENCHES := $(WHOLE_DRIVER) tc_search startup ota_loop pvcm_loop logic
+BENCHES := $(WHOLE_DRIVER) tc_search startup ota_loop pvcm_loop logic flow
 
 .PHONY: all rtl typ corners mc test pytest signoff core thd flow datasheet clean
 
@@ -40,8 +40,12 @@ pytest:
 signoff: rtl
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
 
+# Take the search logic through the stock OpenROAD flow
+flow:
+	bash flow/run.sh
+
 # Parts not built yet
-core thd flow datasheet:
+core thd datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
 
