@@ -1,17 +1,24 @@
 * power_stage
 .subckt power_stage GP GN GC OUT PVCM PVDD PGND
 
-* high side
-XP OUT GP PVDD PVDD sky130_fd_pr__pfet_g5v0d10v5 w=7600 l=0.5 nf=76 ad=2204 as=2204 pd=7644 ps=7844 ; 0.57 ohm at ss, -40 C
-XN OUT GN PGND PGND sky130_fd_pr__nfet_g5v0d10v5 w=2800 l=0.5 nf=28 ad=812 as=812 pd=2816 ps=3016 ; 0.54 ohm at ss, -40 C
+* Wide devices are m copies of a two-finger unit. The kit's BSIM4 cards use rbodymod=1 with
+* fixed 50 ohm body resistors per instance, so one instance with hundreds of fingers would put
+* its whole well current through 50 ohm and its internal body node would swing volts away
+* from its terminal when OUT slews.
 
-* common-mode pair
+* switch OUT to the rails
+XP OUT GP PVDD PVDD sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 nf=2 m=38 ad=0 as=58 pd=0 ps=401.16 ; 0.57 ohm at ss, -40 C
+XN OUT GN PGND PGND sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=2 m=14 ad=58 as=58 pd=201.16 ps=401.16 ; 0.54 ohm at ss, -40 C
+
+* switch OUT to PVCM
 * Each device carries about 0.55 ohm at PVDD 3.0 V, ss, -40 C, where its gate drive is only PVCM.
-XA MID GC OUT OUT sky130_fd_pr__pfet_g5v0d10v5 w=50000 l=0.5 nf=500 ad=14500 as=14500 pd=50290 ps=50490
-XB MID GC PVCM PVCM sky130_fd_pr__pfet_g5v0d10v5 w=50000 l=0.5 nf=500 ad=14500 as=14500 pd=50290 ps=50490
+XA MID GC OUT OUT sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 nf=2 m=250 ad=0 as=58 pd=0 ps=401.16
+XB MID GC PVCM PVCM sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 nf=2 m=250 ad=0 as=58 pd=0 ps=401.16
 
-* substrate PNPs
-* The p+ drains are emitters of the vertical PNP in their wells, one 11.56 um2 unit per m.
+* model the p+ drains as substrate PNPs
+* Each p+ drain is the emitter of the vertical PNP in its well, one 11.56 um2 unit per m
+* (2204 um2 for P, 14500 um2 for A and for B). The PNP carries that junction's current and
+* charge, so the BSIM drain area of P, A and B is zero and the junction is not counted twice.
 XQP PGND PVDD OUT sky130_fd_pr__pnp_05v5_W3p40L3p40 m=191
 XQA PGND OUT MID sky130_fd_pr__pnp_05v5_W3p40L3p40 m=1254
 XQB PGND PVCM MID sky130_fd_pr__pnp_05v5_W3p40L3p40 m=1254

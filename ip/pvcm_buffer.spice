@@ -45,7 +45,8 @@ XMref_p2 gate_p gate_p ref_p1 PVDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 
 XMfeed_p gate_p bias_n PGND PGND sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * output stage
-XMout_p PVCM high PVDD PVDD sky130_fd_pr__pfet_g5v0d10v5 w=1200 l=0.5 nf=12 ad=348 as=348 pd=1206.96 ps=1406.96 ; sources 20 mA at PVDD 3.0 V, ss, -40 C
-XMout_n PVCM low PGND PGND sky130_fd_pr__nfet_g5v0d10v5 w=150 l=0.5 nf=4 ad=43.5 as=43.5 pd=152.32 ps=227.32 ; sinks 20 mA at PVDD 3.0 V, ss, -40 C
+* Both devices are m copies of a two-finger unit, so each copy keeps its own body resistors.
+XMout_p PVCM high PVDD PVDD sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 nf=2 m=6 ad=58 as=58 pd=201.16 ps=401.16 ; sources 20 mA at PVDD 3.0 V, ss, -40 C
+XMout_n PVCM low PGND PGND sky130_fd_pr__nfet_g5v0d10v5 w=75 l=0.5 nf=2 m=2 ad=21.75 as=21.75 pd=76.16 ps=151.16 ; sinks 20 mA at PVDD 3.0 V, ss, -40 C
 
 .ends pvcm_buffer
