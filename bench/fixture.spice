@@ -36,7 +36,7 @@ vvref vref_src 0 {vref_level}
 rvref vref_src VREF {vref_source}
 * The clock sits at mid-rail for the operating point and starts a quarter period early, low,
 * so the carrier begins centred, as it is after the 500 us that RST_N is held in use.
-vclk clk_run clk_src pulse(0 {vdd} {clock_period/2} {clock_edge} {clock_edge} {duty*clock_period-clock_edge} {clock_period})
+vclk clk_src clk_run pulse(0 {vdd} {clock_period/2} {clock_edge} {clock_edge} {duty*clock_period-clock_edge} {clock_period})
 vclk_start clk_run 0 pwl(0 {vdd/2} {clock_period/4} {vdd/2} {clock_period/4+clock_edge} 0)
 rclk clk_src CLK {clock_source}
 vrst rst_src 0 pwl(0 0 {release_time} 0 {release_time+clock_edge} {vdd})

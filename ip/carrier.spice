@@ -2,11 +2,19 @@
 
 .subckt carrier CLK TRIP TRIN VCM IB1 IB2 IB3 IB4 T0 T1 T2 T3 VDDA VDD VSS
 
-* buffer clock
-XCK1N CLKB CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XCK1P CLKB CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XCK2N CLKI CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XCK2P CLKI CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.74 ps=3.74
+* slow clock
+* The steering pair compares CLKSLOW with CLKREF. CLKSLOW is a quarter of CLK
+* plus half of VDD and CLKREF is 0.625 of VDD, so a clock held at mid-rail
+* splits the sink evenly and the carrier starts centred. The high common
+* level keeps STEER above 0.25 V at ss, -40 C, and the 20 ns edges of
+* CLKSLOW move the current slowly enough for the integrator to follow.
+XRCK CLK CLKSLOW VSS sky130_fd_pr__res_high_po w=0.35 l=800 ; 800 kohm
+XRCH VDD CLKSLOW VSS sky130_fd_pr__res_high_po w=0.35 l=400 ; 400 kohm
+XRCL CLKSLOW VSS VSS sky130_fd_pr__res_high_po w=0.35 l=800 ; 800 kohm
+XCCK CLKSLOW VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; 20 ns with the 200 kohm source
+XRH1 VDD CLKREF VSS sky130_fd_pr__res_high_po w=0.35 l=480 ; 480 kohm over 800 kohm, 1.4 uA from VDD
+XRH2 CLKREF VSS VSS sky130_fd_pr__res_high_po w=0.35 l=800
+XCH CLKREF VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; holds CLKREF against the pair's gate charge
 
 * slope currents
 * Each summing node takes a constant 11 uA from a PMOS source, and a 22 uA
@@ -20,10 +28,10 @@ XPD PBIAS PBIAS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2
 XPSP SP PBIAS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=11 l=2 nf=2 ad=1.6 as=3.19 pd=12.58 ps=25.16 ; 11 uA
 XPSN SN PBIAS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=11 l=2 nf=2 ad=1.6 as=3.19 pd=12.58 ps=25.16 ; 11 uA
 
-* steering switches
+* steering pair
 * The sink draws from SN while CLK is high, which raises TRIP.
-XSWN SN CLKI STEER VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSWP SP CLKB STEER VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSWN SN CLKSLOW STEER VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 ; low Vt and wide, keeps STEER high
+XSWP SP CLKREF STEER VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 
 * integrator
 XINT SP SN TRIP TRIN VCM IB1 VDDA VSS ota

@@ -8,28 +8,21 @@
 XRREP VREF RT VSS sky130_fd_pr__res_high_po w=0.35 l=89.1 ; Rin is l=90.4 at the same width
 
 * charge switch
-XCH1N CHARGEB CHARGE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XCH1P CHARGEB CHARGE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XCH2N CHARGEI CHARGEB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCH2P CHARGEI CHARGEB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSW RT CHARGEI X VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32 ; about 300 ohm at 0.76 V, 0.3 % of Rrep
+* The switch is driven straight from CHARGE, about 20 fF of gate for the
+* logic buffer.
+XSW RT CHARGE X VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32 ; about 300 ohm at 0.76 V, 0.3 % of Rrep
 
 * delay reset
-* X is shorted about 20 ns after RESET rises, well after tc_comparator has
-* latched the result of the charge that the same clock edge ended. The short
-* still ends as soon as RESET falls.
-XRS1N RESETB RESET VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XRS1P RESETB RESET VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XRRS RESETB RESETR VSS sky130_fd_pr__res_high_po w=0.35 l=200 ; 200 kohm with the cap below
-XCRS RESETR VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XRS2N RESETD RESETR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XRS2P RESETD RESETR VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XRS3PA SHORTB RESET VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XRS3PB SHORTB RESETD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XRS3NA SHORTB RESET RS3 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XRS3NB RS3 RESETD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XRS4N SHORT SHORTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XRS4P SHORT SHORTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* X is shorted about 50 ns after RESET rises, once tc_comparator has opened
+* its input select on the result of the charge that the same clock edge
+* ended. RESETB falls through the resistor and rises through the wide PMOS,
+* so the short still ends within a nanosecond of RESET falling.
+XRS1P RESETB RESET VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; fast release
+XRS1N RESETB RESET RESETS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRRS RESETS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=500 ; 500 kohm with the cap below
+XCRS RESETB VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XRS2N SHORT RESETB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRS2P SHORT RESETB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * reset switch
 XSR X SHORT VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

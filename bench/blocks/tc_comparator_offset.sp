@@ -8,10 +8,10 @@ Iib VDDA IB 10u
 
 * clock and sequence
 * RESET and CHARGE follow the rising clock edges by 0.5 ns, as from a flip-flop.
-* The replica shorts X 20 ns later than RESET rises, as tc_replica does.
+* The replica shorts X 50 ns later than RESET rises, as tc_replica does.
 Vclk CLK 0 PULSE(0 {vdd} 1u 2n 2n 498n 1u)
 Vreset RESET 0 PULSE(0 {vdd} 1.0015u 0.2n 0.2n 999.6n 2u)
-Vshort SHORT 0 PULSE(0 {vdd} 1.0215u 0.2n 0.2n 979.6n 2u)
+Vshort SHORT 0 PULSE(0 {vdd} 1.0515u 0.2n 0.2n 949.6n 2u)
 Vcharge CHARGE 0 PULSE(0 {vdd} 2.0015u 0.2n 0.2n 999.6n 2u)
 
 * replica charge, 1 us from 1.2 V
@@ -43,6 +43,7 @@ let first_low = 0
 let last_high = -1
 let first_low_source = 0
 let last_high_source = -1
+let hold_failures = 0
 repeat 11
   let t_strobe = 3.004u + 2u*cycle
   let t_read = t_strobe + 200n
@@ -50,6 +51,13 @@ repeat 11
   meas tran thr_strobe find v(thr) at=$&t_strobe
   meas tran source_strobe find v(thr_src) at=$&t_strobe
   meas tran decision find v(out) at=$&t_read
+
+  * check the decision still holds at the falling edge where it is sampled
+  let t_sample = t_strobe + 495n
+  meas tran decision_sampled find v(out) at=$&t_sample
+  if abs(decision_sampled - decision) > v(vdd)[0]/2
+    let hold_failures = hold_failures + 1
+  end
   let margin_mv = (x_strobe - thr_strobe)*1000
   let source_margin_mv = (x_strobe - source_strobe)*1000
   if decision > v(vdd)[0]/2
@@ -71,6 +79,6 @@ let offset_source_mv = (last_high_source + first_low_source)/2
 let resolution_mv = abs(last_high - first_low)
 meas tran i_avg avg i(vdda) from=12u to=22u
 let supply_ua = -i_avg*1e6 + 10
-print highs offset_mv offset_source_mv resolution_mv supply_ua
+print highs offset_mv offset_source_mv resolution_mv hold_failures supply_ua
 .endc
 .end
