@@ -10,14 +10,18 @@
 .param tau2_nominal = 2.449u
 .param step_time = 15u
 .param step_input = 0.05
+.param reverse_time = 16.75u
+.param slope_start = 0.5u
+.param slope_stop = 1.7u
 .param bridge_mid = 2.5
 
 xbias VREF VCM IB1 IB2 IB3 IB4 IB5 IB6 IB7 IB8 IB9 IB10 VDDA 0 bias
 xreplica VREF CLK TC_CHARGE TC_RESET T0 T1 T2 T3 TC_CMP IB9 VDDA VDD 0 tc_replica
 
-* integrators on the searched code, each with its own input step
-vstep_p step_p 0 pwl(0 0.9 {step_time} 0.9 {step_time+10n} {0.9+step_input})
-vstep_n step_n 0 pwl(0 0.9 {step_time} 0.9 {step_time+10n} {0.9-step_input})
+* integrators on the searched code, each with its own input step up and then down
+* The slopes are taken in both directions, so the amplifiers' offsets drop out of tau.
+vstep_p step_p 0 pwl(0 0.9 {step_time} 0.9 {step_time+10n} {0.9+step_input} {reverse_time} {0.9+step_input} {reverse_time+10n} {0.9-step_input})
+vstep_n step_n 0 pwl(0 0.9 {step_time} 0.9 {step_time+10n} {0.9-step_input} {reverse_time} {0.9-step_input} {reverse_time+10n} {0.9+step_input})
 rsource_p step_p in_p 50
 rsource_n step_n in_n 50
 vbridge bridge 0 {bridge_mid}
@@ -31,14 +35,19 @@ cload1_n integ1_n 0 100f
 cload2_p integ2_p 0 200f
 cload2_n integ2_n 0 200f
 
-.tran 20n 18u
+.tran 20n 18.5u
 .meas tran hold_fall when v(hold)={vdd/2} fall=1
 .meas tran code find par('(8*v(t3)+4*v(t2)+2*v(t1)+v(t0))/vdd') at={step_time}
-.meas tran integ1_start find par('v(integ1_p)-v(integ1_n)') at={step_time+0.5u}
-.meas tran integ1_end find par('v(integ1_p)-v(integ1_n)') at={step_time+2.5u}
-.meas tran integ2_start find par('v(integ2_p)-v(integ2_n)') at={step_time+0.5u}
-.meas tran integ2_end find par('v(integ2_p)-v(integ2_n)') at={step_time+2.5u}
-.meas tran tau1_us param='2*step_input*2/abs(integ1_end-integ1_start)'
-.meas tran tau2_us param='2*step_input*2/abs(integ2_end-integ2_start)'
+.meas tran integ1_up_start find par('v(integ1_p)-v(integ1_n)') at={step_time+slope_start}
+.meas tran integ1_up_end find par('v(integ1_p)-v(integ1_n)') at={step_time+slope_stop}
+.meas tran integ1_down_start find par('v(integ1_p)-v(integ1_n)') at={reverse_time+slope_start}
+.meas tran integ1_down_end find par('v(integ1_p)-v(integ1_n)') at={reverse_time+slope_stop}
+.meas tran integ2_up_start find par('v(integ2_p)-v(integ2_n)') at={step_time+slope_start}
+.meas tran integ2_up_end find par('v(integ2_p)-v(integ2_n)') at={step_time+slope_stop}
+.meas tran integ2_down_start find par('v(integ2_p)-v(integ2_n)') at={reverse_time+slope_start}
+.meas tran integ2_down_end find par('v(integ2_p)-v(integ2_n)') at={reverse_time+slope_stop}
+* tau = 2 * (2 * step_input) / (slope up - slope down), in us
+.meas tran tau1_us param='4*step_input*(slope_stop-slope_start)*1e6/abs((integ1_up_end-integ1_up_start)-(integ1_down_end-integ1_down_start))'
+.meas tran tau2_us param='4*step_input*(slope_stop-slope_start)*1e6/abs((integ2_up_end-integ2_up_start)-(integ2_down_end-integ2_down_start))'
 .meas tran tau_error_pct param='100*max(abs(tau1_us*1e-6/tau1_nominal-1),abs(tau2_us*1e-6/tau2_nominal-1))'
 .end
