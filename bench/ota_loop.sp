@@ -62,8 +62,8 @@ IJ2P 0 s2pi dc 0 ac 0
 IJ2N 0 s2ni dc 0 ac 0
 XC2P s2p z2p 0 vdd vdd 0 vdd 0 cap_bank
 XC2N s2n z2n 0 vdd vdd 0 vdd 0 cap_bank
-XR2P vin s2p 0 sky130_fd_pr__res_high_po w=0.35 l=221.8
-XR2N vin s2n 0 sky130_fd_pr__res_high_po w=0.35 l=221.8
+XR2P vin s2p 0 sky130_fd_pr__res_high_po w=0.35 l=277.6
+XR2N vin s2n 0 sky130_fd_pr__res_high_po w=0.35 l=277.6
 XZ2P z2p o2p 0 sky130_fd_pr__res_high_po w=0.35 l=221.8
 XZ2N z2n o2n 0 sky130_fd_pr__res_high_po w=0.35 l=221.8
 XF2P z2p o2p sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85

@@ -7,7 +7,7 @@
 
 * design time constants: Rin*C1 and R2*C2 at code 6
 .param tau1_nominal = 1u
-.param tau2_nominal = 2.449u
+.param tau2_nominal = 3.063u
 .param step_time = 15u
 .param step_input = 0.05
 .param reverse_time = 16.75u

@@ -104,13 +104,16 @@ The column "Covered" says whether the named bench or test runs in CI today.
      - A triangle integrated from the clock with only a leak resistor for its DC level moves off
        centre with a small clock duty error (0.8 V at 52 % with a 10 us leak), so the bridge
        rests in State 3 over a wide band and the modulator gain halves.
-     - The carrier has a slow DC servo that holds the triangle's mean at zero. The clock duty
-       range is 45 to 55 %.
-     - See the pending list for the bench at both ends of the duty range.
+     - The carrier has no leak. A slow DC servo, a second amplifier run as an integrator, holds the
+       triangle's mean at zero. The clock duty range is 45 to 55 %.
+     - ``carrier_wave`` (centre_duty45_mv and centre_duty55_mv within 20 mV), every corner. Runs
+       in CI. The whole driver and the model at both ends of the duty range are on the pending
+       list.
    * - C2
      - medium
      - ``dc_load`` runs without mismatch, so the offset reads near zero whatever the design, and the
        idle current misses the switching that a real offset causes.
-     - ``dc_load`` also runs at tt with fixed-seed mismatch samples of the whole driver, and
+     - ``dc_load`` also runs at tt in three fixed-seed mismatch samples of the whole driver, and
        reports the worst offset and idle current.
-     - See the pending list.
+     - ``dc_load`` rows iq_mismatch (at most 3 mA in every sample) and offset_mismatch (reported).
+       Runs in CI.

@@ -2,28 +2,29 @@
 
 .subckt integ2 INP INN OUTP OUTN VCM IB RST T0 T1 T2 T3 VDDA VDD VSS
 
-* Loop gain above the zero (Km = PVDD/0.5 V, Rfb*C1 = 4 us, R2 = Rz):
-*   L(f) = Km/(2*pi*f*Rfb*C1) * sqrt(1 + (fz/f)^2),  fz = 1/(2*pi*Rz*C2) = 65 kHz
-*   PVDD 3.0 V: Km = 6, crossover 247 kHz, phase 180 - 90 - 90 + atan(247/65) = 75 deg,
-*     less 3.6 deg for 40 ns of delay and 4 deg for the lead pole (3.6 MHz), about 67 deg
-*   PVDD 5.5 V: Km = 11, crossover 443 kHz, 81.5 - 6.4 - 7 = 68 deg
-* A trim error of +-8 % moves the crossovers to 230..480 kHz.
+* Loop gain above the zero (Km = PVDD/0.5 V, Rfb*C1 = 4 us, R2 = 1.25 Rz):
+*   L(f) = Km*(Rz/R2)/(2*pi*f*Rfb*C1) * sqrt(1 + (fz/f)^2),  fz = 1/(2*pi*Rz*C2) = 65 kHz
+*   PVDD 3.0 V: Km = 6, crossover 198 kHz, phase 180 - 90 - 90 + atan(198/65) = 72 deg,
+*     less 2.9 deg for 40 ns of delay and 3 deg for the lead pole (3.6 MHz), about 66 deg
+*   PVDD 5.5 V: Km = 11, crossover 355 kHz, 80 - 5 - 6 = 69 deg
+* R2 sits 25 % above Rz because the switching ripple on err raises the modulator's small-signal
+* gain at the top of the PVDD range, where R2 = Rz gave 26.5 % step overshoot at 5.5 V.
 
 * amplifier, outputs crossed for the inverting sense
 XA SP SN OUTN OUTP VCM IB VDDA VSS ota
 
-* R2 and Rz, 111 kohm units at tt
+* R2 and Rz, 139 kohm and 111 kohm units at tt
 * R2 and Rz are two units each, placed in the listed order with a dummy at each end.
 XDP0 VSS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=110.9
-XIP1 INP IP1 VSS sky130_fd_pr__res_high_po w=0.35 l=110.9
+XIP1 INP IP1 VSS sky130_fd_pr__res_high_po w=0.35 l=138.8
 XZP1 ZP ZP1 VSS sky130_fd_pr__res_high_po w=0.35 l=110.9
-XIP2 IP1 SP VSS sky130_fd_pr__res_high_po w=0.35 l=110.9
+XIP2 IP1 SP VSS sky130_fd_pr__res_high_po w=0.35 l=138.8
 XZP2 ZP1 OUTP VSS sky130_fd_pr__res_high_po w=0.35 l=110.9
 XDP1 VSS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=110.9
 XDN0 VSS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=110.9
-XIN1 INN IN1 VSS sky130_fd_pr__res_high_po w=0.35 l=110.9
+XIN1 INN IN1 VSS sky130_fd_pr__res_high_po w=0.35 l=138.8
 XZN1 ZN ZN1 VSS sky130_fd_pr__res_high_po w=0.35 l=110.9
-XIN2 IN1 SN VSS sky130_fd_pr__res_high_po w=0.35 l=110.9
+XIN2 IN1 SN VSS sky130_fd_pr__res_high_po w=0.35 l=138.8
 XZN2 ZN1 OUTN VSS sky130_fd_pr__res_high_po w=0.35 l=110.9
 XDN1 VSS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=110.9
 

@@ -23,3 +23,39 @@ outputs near 0 V, input pair off, and the first-stage loads shut by the common-m
 The reset ties the output common mode to the summing node, so the common-mode loop could hold the
 amplifier off. A 2.5 uA sink on each first-stage output now turns the second stage on, and the
 amplifier starts at every corner (`bench/blocks/bias_startup.sp`, `bench/blocks/integ1_step.sp`).
+
+## Carrier started off centre
+
+The whole-driver benches first started with the clock low at the operating point. The carrier's
+integrator and its DC servo railed there, and the triangle was still 0.7 to 1.1 V off centre 10 us
+later. The fixture then held CLK at mid-rail for the operating point, but the carrier's clock
+inverters did not split the slope current evenly at mid-rail, so the servo still started railed.
+The steering pair now compares a slowed copy of the clock, (CLK + 2 VDD)/4, with 0.625 VDD from a
+divider. A mid-rail clock then splits the current evenly, and the slowed edges also cut the
+overshoot at each turn from about 100 mV to about 10 mV (`bench/blocks/carrier_wave.sp`).
+
+## Bridge simulation stalled in a loaded dead time
+
+With about 150 mA in the speaker, ngspice stopped with "Timestep too small" when both legs
+commutated at once in a dead time, with trap integration and with gear. The kit's transistor
+models give each instance fixed internal body resistors whatever its number of fingers, so the
+500-finger A and B devices, the 76-finger P and the last stage of the GC driver pushed all their
+well and gate current through 50 ohm. With OUT slewing at up to 10 V/ns the internal body node of A
+sat 6.8 V from its terminal, and Newton failed at the next hard turn-on. The wide devices are now
+m copies of a 2 x 100 um unit, each with its own body resistors. The drain junction of each PMOS
+that can forward-bias is now modelled once, by the kit's pnp_05v5 alone, where it was counted twice
+(`bench/blocks/bridge_commutation.sp`).
+
+## Replica latch flipped after its decision
+
+The first clock-gated `tc_comparator` gave code 8 instead of 6 at tt in the `tc_search` bench. With
+20 ns maximum steps a large time step could flip a latch that had already decided. The strobe now
+comes about 8 ns after the clock edge, 32 fF on the latch outputs slows the regeneration to a few
+nanoseconds, and the latch inputs are tied together once it has decided.
+
+## Time constant read through the amplifier offset
+
+The first `tc_search` bench took each integrator's time constant from the slope after one input
+step. In mismatch samples the amplifier's offset adds to the 0.1 V step, and one sample at ss_hot
+read 9.3 % where its code was right. The bench now steps the input up and then down and takes tau
+from the difference of the two slopes, so the offset drops out.
