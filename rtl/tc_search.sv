@@ -1,4 +1,5 @@
 // Time-constant search
+`timescale 1ns / 1ps
 
 module tc_search (
     input  logic       clk,

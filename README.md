@@ -74,8 +74,8 @@ tests and then `signoff run signoff/ketlev.toml`, the project's sign-off. Only a
 | `ota` | `ip/ota.spice` | fully differential two-stage Miller amplifier with continuous-time CMFB |
 | `cap_bank` | `ip/cap_bank.spice` | 16 fixed and 15 switched MIM units of 0.5 pF |
 | `integ1` | `ip/integ1.spice` | first integrator, Rin = 90.9 kohm, Rfb = 4 Rin, Rin C = 1 us at code 6 |
-| `integ2` | `ip/integ2.spice` | second integrator with the loop zero near 65 kHz |
-| `carrier` | `ip/carrier.spice` | 1 MHz triangle of 1.0 V peak-to-peak from switched VREF/R currents, with a DC servo |
+| `integ2` | `ip/integ2.spice` | second integrator, R2 = 1.25 Rz, loop zero near 65 kHz |
+| `carrier` | `ip/carrier.spice` | 1 MHz triangle of 1.0 V peak-to-peak differential from switched VREF/R currents, with a DC servo that holds its centre |
 | `comparator` | `ip/comparator.spice` | resistive err and triangle sum, then a continuous-time comparator |
 | `mod_logic` | `ip/mod_logic.spice` | state decode and minimum-width filters, in kit cells |
 | `level_shifter` | `ip/level_shifter.spice` | 1.8 V to PVDD latch with a VDD-absent detector |
