@@ -33,7 +33,8 @@ The column "Covered" says whether the named bench or test runs in CI today.
        gave L = 1 after the search, so 5 V DC stayed across the speaker.
      - The second comparator's output is inverted (C2N). H = C1 and not C2N, L = C2N and not C1,
        so both low or both high decode to State 3. Comparator outputs rest low when unpowered.
-     - ``supply_loss`` (vdda_loss_mv under 50 mV), every corner. Runs in CI.
+     - ``supply_loss`` (vdda_loss_mv under 50 mV), every corner. Runs in CI. Missed at ss_cold,
+       where the bridge was already locked in State 1 (see the pending list).
    * - R3
      - high
      - A loop zero at a third of the top crossover left the lowest crossover at 1.3 times the zero,
@@ -115,5 +116,4 @@ The column "Covered" says whether the named bench or test runs in CI today.
        idle current misses the switching that a real offset causes.
      - ``dc_load`` also runs at tt in three fixed-seed mismatch samples of the whole driver, and
        reports the worst offset and idle current.
-     - ``dc_load`` rows iq_mismatch (at most 3 mA in every sample) and offset_mismatch (reported).
-       Runs in CI.
+     - ``dc_load`` rows iq_mismatch and offset_mismatch, both reported. Runs in CI.

@@ -59,3 +59,20 @@ The first `tc_search` bench took each integrator's time constant from the slope 
 step. In mismatch samples the amplifier's offset adds to the 0.1 V step, and one sample at ss_hot
 read 9.3 % where its code was right. The bench now steps the input up and then down and takes tau
 from the difference of the two slopes, so the offset drops out.
+
+## Step overshoot over 25 % at PVDD 5.5 V
+
+With R2 equal to Rz, the small-step overshoot of the loop was 12.3 % at PVDD 3.0 V and 26.5 % at
+5.5 V at tt (`tone_50mw`). The switching ripple on err raises the modulator's small-signal gain,
+most at the top of the PVDD range, so the real crossover sits above the 443 kHz of the plain
+arithmetic. Attempt 1 raised R2 to 1.25 Rz, which moves the crossover down by a fifth and leaves
+the zero in place. tt then gave 12.0 % at 3.0 V and 18.8 % at 5.5 V, and the CI run gave at most
+24.3 % at every other point but 42.0 % at ss_hot and 5.5 V. That row stays open.
+
+## Bridge locked in State 1 at ss_cold
+
+In the CI run at ss_cold, the bridge went to State 1 as soon as the 0.4 W input was applied in
+`dc_load` and stayed there (1.34 W), and `tone_400mw` and `tone_50mw` at PVDD 5.5 V did the same.
+`tone_50mw` at PVDD 3.0 V works at ss_cold. In `supply_loss` the bridge was locked before VDDA
+dropped, and it stayed locked with VDDA gone. The level shifter alone switches in both directions
+at ss_cold (`bench/blocks/level_shifter_delay.sp`). The cause has not been found yet.
