@@ -20,7 +20,41 @@ in every state, the differential step halves, and an idle channel rests shorted.
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from the CI run of commit 7b5c730 on 2026-12-19 (`.ci/run` in a clean
+clone, 8 cores), which has the same circuits and benches as this commit. Every figure is from the
+transistor schematics with estimated wire loads. No block is drawn yet, and the real-number model
+is not built yet, so the model rows are open. Rows that are not met are listed with their reasons
+in `signoff/pending`.
+
+| Row | Limit | tt | Other corners | Status |
+|---|---|---|---|---|
+| Quiescent current, all supplies, zero input | at most 3 mA | 1.17 mA | tt only | met |
+| Efficiency at 0.4 W, PVDD 5.0 V | at least 75 % | 87.4 % | 85.1 % (ss_hot), 89.7 % (ff_cold) | met, but ss_cold (92.9 %) ran at 1.34 W |
+| Load power of the efficiency run | 0.35 to 0.45 W | 0.405 W | 0.404 to 0.405 W, ss_cold 1.34 W | missed at ss_cold |
+| Gain at 20 kHz and 50 mW, PVDD 3.0 and 5.5 V | 11.5 to 12.5 dB | 12.32, 12.16 dB | 12.15 to 12.33 dB, ss_cold 5.5 V -59.9 dB | missed at ss_cold, 5.5 V |
+| Output common mode per period, 0.4 W | at most 100 mV | 7.3 mV | at most 10.6 mV | met |
+| Time constant after the search | at most 8 % | 1.0 % | at most 3.4 % (ss_hot) | met |
+| Time constant, 30 mismatch samples | at most 8 % | 1.65 % worst | tt only | met |
+| Load power at 20 kHz, 0.4 W input (main_typ) | 0.35 to 0.45 W | 0.397 W | tt only | met |
+| Load power at 20 kHz, 0.4 W input (main) | 0.35 to 0.45 W | 0.397 W | 0.396 W, ss_cold 1.18 W | missed at ss_cold |
+| Small-step overshoot, PVDD 3.0 and 5.5 V | at most 25 % | 12.0, 18.8 % | at most 24.3 %, ss_hot 5.5 V 42.0 % | missed at ss_hot, 5.5 V |
+| Differential phase margin, worst OTA use | at least 60 deg | 75.5 deg | 65.8 deg (ss_cold) | met |
+| Common-mode phase margin, worst OTA use | at least 45 deg | 63.5 deg | 57.3 deg (ff_cold) | met |
+| PVCM buffer phase margin, PVDD 3.0 and 5.5 V | at least 45 deg | 88.8 deg | 88.6 deg | met |
+| Start-up to settled PVCM and common modes | at most 500 us | 39.3 us | 44.5 us (ss_cold) | met |
+| Search logic testbench failures | 0 | 0 | | met |
+| Unknown outputs after reset (Icarus) | 0 | 0 | | met |
+| Setup and hold slack, slow and fast, 5 % derate | at least 0 ns | 298.08, 0.16 ns | | met |
+| Routing and DRC violations of the search logic | 0 | 0 | | met |
+| Differential output, VDD late, VDDA lost, VDD dropped | at most 50 mV | 0.0, 2.2, 5.8 mV | at most 10.5 mV, ss_cold VDDA lost 4656 mV | missed at ss_cold |
+| Bridge edges in 10 us at zero input | 0 | 0 | 0 | met |
+| Triangle centre at CLK duty 45 and 55 % | within 20 mV | -0.19, 0.29 mV | within 1.7 mV | met |
+| Output power at 1 % THD+N, THD+N at 0.1 W, model agreement | | | | not built |
+| Quiescent current, stretch | at most 1.5 mA | 1.17 mA | tt only | met |
+| Output offset before any trim, matched driver | reported | 0 mV | 0 mV | reported |
+
+At ss_cold the bridge locks in State 1 once it is driven hard at PVDD 5.0 and 5.5 V. The cause
+has not been found yet, and `doc/failures.md` says what is known.
 
 ## Setting up
 
@@ -91,10 +125,28 @@ tests and then `signoff run signoff/ketlev.toml`, the project's sign-off. Only a
 `tc_search` holds HOLD high while RST_N is low. The bridge stays in State 3 and the integrators
 are reset. RST_N is synchronised in two clock periods. The search then takes eight periods, one
 reset and one charge period for each bit, and each decision is taken at the falling clock edge
-after the strobe, while the replica is still shorted. DONE rises two periods after the last charge
+after the strobe, while the replica is still shorted. DONE rises one period after the last charge
 ends, and HOLD falls one period after DONE. With RST_N released at 1 us and the clock rising at
 0.5 us plus whole microseconds, HOLD falls at 13.5 us.
 
 ## CPU time
 
-CPU_TABLE
+Each whole-driver run is one ngspice thread. The table gives the wall-clock time of each run at
+tt in the CI run of commit 7b5c730, where eight runs shared the eight cores, so the CPU time is
+about the same. Two runs are over the 8 CPU minutes that one whole-driver bench should stay under,
+and this is on the pending list.
+
+| Bench | Simulated | Run time at tt |
+|---|---|---|
+| `dc_load` | 46 us | 272 s |
+| `tone_50mw` (PVDD 3.0, 5.5 V) | 77 us | 662 s, 730 s |
+| `tone_400mw` | 69 us | 662 s |
+| `supply_loss` | 66 us | 188 s |
+| `tc_search` | 18.5 us | 6 s |
+| `carrier_wave` | 171.5 us, carrier alone | 53 s |
+| `startup` | 200 us, reduced circuit | 10 s |
+| `ota_loop`, `pvcm_loop` | AC | 1 s each |
+| `flow` | stock OpenROAD flow | 95 s |
+
+In that run the spec check took 2583 s. Its three `dc_load` mismatch samples were stopped after
+about 30 CPU minutes each, and they are now reported rows, so a full CI run takes longer.
