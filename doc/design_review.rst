@@ -116,4 +116,5 @@ The column "Covered" says whether the named bench or test runs in CI today.
        idle current misses the switching that a real offset causes.
      - ``dc_load`` also runs at tt in three fixed-seed mismatch samples of the whole driver, and
        reports the worst offset and idle current.
-     - ``dc_load`` rows iq_mismatch and offset_mismatch, both reported. Runs in CI.
+     - ``dc_load`` rows iq_mismatch and offset_mismatch, both reported. The samples run in CI, but
+       their operating point does not converge yet (see the pending list).
