@@ -1,18 +1,19 @@
 * level shifter delay, static current and VDD detector
-.include ../../ip/level_shifter.spice
-.include ../../ip/gate_driver.spice
-.include ../../ip/power_stage.spice
 
 * supplies, VDD absent until 1 us, ramped to 3 us, dropped at 7 us
 Vpvdd PVDD 0 {pvdd}
 Vshift PVDD_SHIFT 0 {pvdd}
 Vvdd VDD 0 PWL(0 0 1u 0 3u {vdd} 7u {vdd} 7.1u 0)
 
-* 1.8 V logic inputs through 100 ohm, 1 ns edges
-Vh h_source 0 PWL(0 0 4u 0 4.001u {vdd} 4.5u {vdd} 4.501u 0 5u 0 5.001u {vdd} 7u {vdd} 7.1u 0)
-Rh h_source H 100
-Vl l_source 0 0
-Rl l_source L 100
+* comparator outputs through 100 ohm, 1 ns edges
+Vc1 c1_source 0 PWL(0 0 4u 0 4.001u {vdd} 4.5u {vdd} 4.501u 0 5u 0 5.001u {vdd} 7u {vdd} 7.1u 0)
+Rc1 c1_source C1 100
+Vc2n c2n_source 0 0
+Rc2n c2n_source C2N 100
+Vhold HOLD 0 0
+
+* modulator logic
+xmodulate C1 C2N HOLD H L VDD 0 mod_logic
 
 * shifters into a leg
 Vpvcm PVCM 0 {pvdd/2}
@@ -21,7 +22,7 @@ Xshift_l L DN VDD PVDD_SHIFT 0 0 level_shifter
 Xdriver UP DN GP GN GC PVDD 0 gate_driver
 Xstage GP GN GC OUT PVCM PVDD 0 power_stage
 Lload OUT load 15u
-Rload load PVCM 8
+Rload load PVCM 8 ; half of the 16 ohm speaker
 
 * measurement thresholds
 Vref_vdd ref_vdd 0 {vdd/2}
@@ -29,9 +30,9 @@ Vref_mid ref_mid 0 {pvdd/2}
 
 .control
 set num_threads=1
-option reltol=1e-4 method=gear
+option reltol=1e-4 method=gear trtol=1
 save H UP DN VDD ref_vdd ref_mid xshift_h.vdd_absent v(Vshift#branch)
-tran 0.1n 8u
+tran 0.5n 8u 0 2n
 
 * delays, 50 to 50 percent
 meas tran t_in_rise when v(H)=v(ref_vdd) rise=1 td=3.9u
