@@ -1,6 +1,6 @@
 * carrier
 
-.subckt carrier CLK TRIP TRIN VCM IB1 IB2 IB3 IB4 T0 T1 T2 T3 VDDA VDD VSS
+.subckt carrier CLK TRIP TRIN VCM IB1 IB2 IB3 T0 T1 T2 T3 PVDD VDDA VDD VSS
 
 * slow clock
 * The steering pair compares CLKSLOW with CLKREF. CLKSLOW is a quarter of CLK
@@ -16,17 +16,55 @@ XRH1 VDD CLKREF VSS sky130_fd_pr__res_high_po w=0.35 l=480 ; 480 kohm over 800 k
 XRH2 CLKREF VSS VSS sky130_fd_pr__res_high_po w=0.35 l=800
 XCH CLKREF VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; holds CLKREF against the pair's gate charge
 
+* supply divider
+* Ten equal units give PVDD/10 (0.30 to 0.55 V), 1.5 uA from PVDD at 5.5 V. The cap puts a
+* pole near 200 kHz, which keeps the bridge's 2 MHz edges off the slope while audio-band
+* PVDD ripple is still tracked.
+XDV1 PVDD DV1 VSS sky130_fd_pr__res_high_po w=0.35 l=361.6 ; 364 kohm units
+XDV2 DV1 DV2 VSS sky130_fd_pr__res_high_po w=0.35 l=361.6
+XDV3 DV2 DV3 VSS sky130_fd_pr__res_high_po w=0.35 l=361.6
+XDV4 DV3 DV4 VSS sky130_fd_pr__res_high_po w=0.35 l=361.6
+XDV5 DV4 DV5 VSS sky130_fd_pr__res_high_po w=0.35 l=361.6
+XDV6 DV5 DV6 VSS sky130_fd_pr__res_high_po w=0.35 l=361.6
+XDV7 DV6 DV7 VSS sky130_fd_pr__res_high_po w=0.35 l=361.6
+XDV8 DV7 DV8 VSS sky130_fd_pr__res_high_po w=0.35 l=361.6
+XDV9 DV8 FFIN VSS sky130_fd_pr__res_high_po w=0.35 l=361.6
+XDV10 FFIN VSS VSS sky130_fd_pr__res_high_po w=0.35 l=361.6
+XCDV FFIN VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35 ; 2.4 pF on 327 kohm
+
+* feed-forward amplifier bias
+XNB IB2 IB2 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 10 uA reference
+XNC TB IB2 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 10 uA into the PMOS diode
+XPB TB TB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+XPT FS TB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 5 uA tail
+
+* feed-forward amplifier
+* A PMOS pair, because FFIN sits between 0.30 and 0.55 V. XFB senses the copy current on XRV,
+* and the loop sets PBIAS so that this current is FFIN/XRV. The copy stage gains only about 3
+* (gm*XRV of XPR), so 10 pF at FO sets the dominant pole.
+XFA FA FFIN FS VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; low Vsg leaves the tail room at ss, -40 C
+XFB FO FFS FS VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matched to XFA
+XNLA FA FA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNLB FO FA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matched to XNLA
+XCFO FO VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70 ; 10 pF
+XNG PBIAS FO VSS VSS sky130_fd_pr__nfet_01v8 w=4.4 l=2 ad=1.28 as=1.28 pd=9.38 ps=9.38 ; 5.5 uA at the current density of XNLA
+
+* voltage-to-current converter
+* XRV is one 90.9 kohm unit of the integrators' Rin, so the slope current goes as PVDD/R and the
+* triangle amplitude as PVDD*T/(R*C). At code 6 Rin*C = T = 1 us, and each summing node gets
+* +-2*PVDD/10/R = +-11 uA at PVDD 5.0 V, 1 V/us on each output on 11 pF, so Atri = PVDD/10.
+XPD PBIAS PBIAS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 5.5 uA unit
+XPR FFS PBIAS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; sensed unit
+XRV FFS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=90.4
+
 * slope currents
-* Each summing node takes a constant 11 uA from a PMOS source, and a 22 uA
-* sink is steered to one node or the other, so each node sees +-11 uA.
-* With 11 pF at code 6 this gives 1 V/us on each output.
-XNS IB2 IB2 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 10 uA reference
-XNT STEER IB2 VSS VSS sky130_fd_pr__nfet_01v8 w=11 l=2 nf=2 ad=1.6 as=3.19 pd=12.58 ps=25.16 ; 22 uA sink
-XNR IB3 IB3 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 10 uA reference
-XNM PBIAS IB3 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 10 uA into the PMOS diode
-XPD PBIAS PBIAS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
-XPSP SP PBIAS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=11 l=2 nf=2 ad=1.6 as=3.19 pd=12.58 ps=25.16 ; 11 uA
-XPSN SN PBIAS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=11 l=2 nf=2 ad=1.6 as=3.19 pd=12.58 ps=25.16 ; 11 uA
+* Each summing node takes two units from a PMOS source, and a sink of four units is steered to
+* one node or the other, so each node sees +-2 units.
+XPSP SP PBIAS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32 ; 2 units
+XPSN SN PBIAS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32 ; 2 units
+XPK SK PBIAS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32 ; 2 units into the sink mirror
+XNS SK SK VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XNT STEER SK VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32 ; 4 units
 
 * steering pair
 * The sink draws from SN while CLK is high, which raises TRIP.
@@ -35,8 +73,8 @@ XSWP SP CLKREF STEER VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=
 
 * integrator
 XINT SP SN TRIP TRIN VCM IB1 VDDA VSS ota
-XBP SP TRIN T0 T1 T2 T3 VDD VSS cap_bank
-XBN SN TRIP T0 T1 T2 T3 VDD VSS cap_bank
+XBP SP TRIN T0 T1 T2 T3 VDD VSS cap_bank unit=16.18
+XBN SN TRIP T0 T1 T2 T3 VDD VSS cap_bank unit=16.18
 
 * centring servo
 * A second integrator drives the triangle mean to zero, so the CLK duty
@@ -50,7 +88,7 @@ XRSN1 TRIN SFN VSS sky130_fd_pr__res_high_po w=0.35 l=497
 XRSN2 SFN SSN VSS sky130_fd_pr__res_high_po w=0.35 l=497
 XCFP SFP VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF, pole near 300 kHz
 XCFN SFN VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XSRV SSP SSN SERVOP SERVON VCM IB4 VDDA VSS ota
+XSRV SSP SSN SERVOP SERVON VCM IB3 VDDA VSS ota
 XRZP SERVON ZP VSS sky130_fd_pr__res_high_po w=0.35 l=1990 ; 2 Mohm, zero near 27 kHz with 3 pF
 XCZP ZP SSP sky130_fd_pr__cap_mim_m3_1 w=39 l=39 ; 3 pF
 XRZN SERVOP ZN VSS sky130_fd_pr__res_high_po w=0.35 l=1990

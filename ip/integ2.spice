@@ -2,41 +2,55 @@
 
 .subckt integ2 INP INN OUTP OUTN VCM IB RST T0 T1 T2 T3 VDDA VDD VSS
 
-* Loop gain above the zero (Km = PVDD/0.5 V, Rfb*C1 = 4 us, R2 = 1.25 Rz):
-*   L(f) = Km*(Rz/R2)/(2*pi*f*Rfb*C1) * sqrt(1 + (fz/f)^2),  fz = 1/(2*pi*Rz*C2) = 65 kHz
-*   PVDD 3.0 V: Km = 6, crossover 198 kHz, phase 180 - 90 - 90 + atan(198/65) = 72 deg,
-*     less 2.9 deg for 40 ns of delay and 3 deg for the lead pole (3.6 MHz), about 66 deg
-*   PVDD 5.5 V: Km = 11, crossover 355 kHz, 80 - 5 - 6 = 69 deg
+* Loop gain above the zero, with Km = PVDD/Atri = 10 from the carrier's feed-forward:
+*   L(f) = Km*(Rz/R2)/(2*pi*f*Rfb*C1) * sqrt(1 + (fz/f)^2),  Rfb*C1 = 4 us,  fz = 1/(2*pi*Rz*C2)
+* Atri = PVDD*T/(10*R*C) with the carrier's R and bank matched to these, so Km*(Rz/R2)/(Rfb*C1)
+* holds over RC spread and trim code, and only fz moves with RC.
+*   Rz/R2 = 0.8: 10*0.8/(2*pi*4 us) = 318 kHz, times 1.05 for the zero and 0.93 to 0.96 for the
+*   bridge resistance into 16 ohm, 310 to 320 kHz.
+*   Rz = 152 kohm, C2 = 11 pF: fz = 95 kHz, a third of the lowest crossover.
+*   Phase at 320 kHz: atan(320/95) = 73 deg, less 4.6 deg for 40 ns of delay and 4 deg for the
+*   lead across Rz and the amplifier, about 64 deg. L(20 kHz) = 320*95/20^2 = 76, 38 dB.
 * R2 sits 25 % above Rz because the switching ripple on err raises the modulator's small-signal
-* gain at the top of the PVDD range, where R2 = Rz gave 26.5 % step overshoot at 5.5 V.
+* gain. The ripple scales with the carrier, so the ratio holds at every PVDD.
 
 * amplifier, outputs crossed for the inverting sense
 XA SP SN OUTN OUTP VCM IB VDDA VSS ota
 
-* R2 and Rz, 139 kohm and 111 kohm units at tt
-* R2 and Rz are two units each, placed in the listed order with a dummy at each end.
-XDP0 VSS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=110.9
-XIP1 INP IP1 VSS sky130_fd_pr__res_high_po w=0.35 l=138.8
-XZP1 ZP ZP1 VSS sky130_fd_pr__res_high_po w=0.35 l=110.9
-XIP2 IP1 SP VSS sky130_fd_pr__res_high_po w=0.35 l=138.8
-XZP2 ZP1 OUTP VSS sky130_fd_pr__res_high_po w=0.35 l=110.9
-XDP1 VSS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=110.9
-XDN0 VSS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=110.9
-XIN1 INN IN1 VSS sky130_fd_pr__res_high_po w=0.35 l=138.8
-XZN1 ZN ZN1 VSS sky130_fd_pr__res_high_po w=0.35 l=110.9
-XIN2 IN1 SN VSS sky130_fd_pr__res_high_po w=0.35 l=138.8
-XZN2 ZN1 OUTN VSS sky130_fd_pr__res_high_po w=0.35 l=110.9
-XDN1 VSS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=110.9
+* R2 and Rz
+* Units of 38 kohm at tt, R2 five and Rz four per side, interleaved with a dummy at each end.
+XDP0 VSS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=37.8
+XIP1 INP IP1 VSS sky130_fd_pr__res_high_po w=0.35 l=37.8
+XZP1 ZP ZP1 VSS sky130_fd_pr__res_high_po w=0.35 l=37.8
+XIP2 IP1 IP2 VSS sky130_fd_pr__res_high_po w=0.35 l=37.8
+XZP2 ZP1 ZP2 VSS sky130_fd_pr__res_high_po w=0.35 l=37.8
+XIP3 IP2 IP3 VSS sky130_fd_pr__res_high_po w=0.35 l=37.8
+XZP3 ZP2 ZP3 VSS sky130_fd_pr__res_high_po w=0.35 l=37.8
+XIP4 IP3 IP4 VSS sky130_fd_pr__res_high_po w=0.35 l=37.8
+XZP4 ZP3 OUTP VSS sky130_fd_pr__res_high_po w=0.35 l=37.8
+XIP5 IP4 SP VSS sky130_fd_pr__res_high_po w=0.35 l=37.8
+XDP1 VSS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=37.8
+XDN0 VSS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=37.8
+XIN1 INN IN1 VSS sky130_fd_pr__res_high_po w=0.35 l=37.8
+XZN1 ZN ZN1 VSS sky130_fd_pr__res_high_po w=0.35 l=37.8
+XIN2 IN1 IN2 VSS sky130_fd_pr__res_high_po w=0.35 l=37.8
+XZN2 ZN1 ZN2 VSS sky130_fd_pr__res_high_po w=0.35 l=37.8
+XIN3 IN2 IN3 VSS sky130_fd_pr__res_high_po w=0.35 l=37.8
+XZN3 ZN2 ZN3 VSS sky130_fd_pr__res_high_po w=0.35 l=37.8
+XIN4 IN3 IN4 VSS sky130_fd_pr__res_high_po w=0.35 l=37.8
+XZN4 ZN3 OUTN VSS sky130_fd_pr__res_high_po w=0.35 l=37.8
+XIN5 IN4 SN VSS sky130_fd_pr__res_high_po w=0.35 l=37.8
+XDN1 VSS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=37.8
 
 * lead across Rz
-* The ota input capacitance and R2||Rz make a pole near 3 MHz in the amplifier loop, so
-* 0.2 pF across each Rz restores its margin. It costs the outer loop 4 deg at 250 kHz.
+* The ota input capacitance and R2||Rz make a pole near 4 MHz in the amplifier loop, so
+* 0.2 pF across each Rz restores its margin.
 XFP ZP OUTP sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 XFN ZN OUTN sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 
 * banks in series with Rz, TOP on the summing nodes
-XCP SP ZP T0 T1 T2 T3 VDD VSS cap_bank
-XCN SN ZN T0 T1 T2 T3 VDD VSS cap_bank
+XCP SP ZP T0 T1 T2 T3 VDD VSS cap_bank unit=16.18
+XCN SN ZN T0 T1 T2 T3 VDD VSS cap_bank unit=16.18
 
 * reset gates from the summing nodes to the outputs
 XRI RSTB RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum inverter
@@ -45,5 +59,13 @@ XSNP SP RST ZP VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 XSPP SP RSTB ZP VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; a few kohm clears 15 pF in well under 1 us
 XSNN SN RST ZN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matched to XSNP
 XSPN SN RSTB ZN VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matched to XSPP
+
+* summing-node clamps
+* Each PMOS joins the two summing nodes once its gate output falls below the err swing, and the
+* amplifier then holds them equal through it. R2's current crosses from one node to the other,
+* so their common mode stays at integ1's (VCM) while clipped. They sit at the same voltage
+* while the loop is closed, so neither carries current then.
+XKS SP OUTP SN VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48 ; wide, because the body sits 0.6 V above the summing nodes
+XKT SN OUTN SP VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48 ; matched to XKS
 
 .ends integ2
