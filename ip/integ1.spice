@@ -35,4 +35,11 @@ XSPP SP RSTB OUTP VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=
 XSNN SN RST OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matched to XSNP
 XSPN SN RSTB OUTN VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matched to XSPP
 
+* summing-node clamps
+* Each PMOS joins the two summing nodes once its gate output falls below the normal swing, and the
+* amplifier then holds them equal through it. They sit at the same voltage while the loop is closed,
+* so neither carries current then.
+XKS SP OUTP SN VDDA sky130_fd_pr__pfet_01v8 w=48 l=0.35 nf=12 ad=6.96 as=7.54 pd=55.68 ps=60.32 ; 18 uA of clipped input and feedback current, body 0.4 V above source
+XKT SN OUTN SP VDDA sky130_fd_pr__pfet_01v8 w=48 l=0.35 nf=12 ad=6.96 as=7.54 pd=55.68 ps=60.32 ; matched to XKS
+
 .ends integ1

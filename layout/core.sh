@@ -1,0 +1,65 @@
+#!/usr/bin/env bash
+# integ1 layout build and checks
+set -euo pipefail
+
+root=$(cd "$(dirname "$0")/.." && pwd)
+out=$root/build/core
+magicrc=$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
+magic_batch() {
+    magic -dnull -noconsole -rcfile "$magicrc" "$@"
+}
+
+# start from an empty folder
+rm -rf "$out"
+mkdir -p "$out"
+cd "$out"
+
+echo "core: drawing integ1"
+magic_batch "$root/layout/integ1.tcl" > draw.log 2>&1 || { tail -20 draw.log; exit 1; }
+grep "^integ1:" draw.log
+test -s integ1.gds
+
+echo "core: Magic DRC"
+magic_batch "$root/layout/drc.tcl" > magic_drc.log 2>&1
+magic_errors=$(sed -n 's/^magic drc errors: //p' magic_drc.log)
+echo "core: Magic DRC errors: ${magic_errors:-none reported}"
+if [ "${magic_errors:-x}" != "0" ]; then
+    grep -A20 "^magic drc errors" magic_drc.log
+    exit 1
+fi
+
+# run KLayout on one thread, as other runs share the machine
+echo "core: KLayout DRC"
+klayout -b -r "$PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A_mr.drc" \
+    -rd input=integ1.gds -rd top_cell=integ1 -rd report=klayout_drc.xml \
+    -rd feol=1 -rd beol=1 -rd offgrid=1 -rd thr=1 > klayout_drc.log 2>&1
+klayout_errors=$(grep -c "<item>" klayout_drc.xml || true)
+echo "core: KLayout DRC errors: $klayout_errors"
+[ "$klayout_errors" = "0" ] || exit 1
+
+# Extraction runs in its own Magic session, because after the full DRC style the
+# high-resistance poly was extracted as no device at all.
+echo "core: extraction"
+magic_batch "$root/layout/extract.tcl" > extract.log 2>&1
+test -s integ1_lvs.spice
+test -s integ1_pex.spice
+
+# Each bank sits in a ring of 29 shorted dummy units on its bottom plate, which the schematic
+# does not list, so the schematic for netgen gets them added.
+echo "core: netgen LVS"
+dummies=$(for side in P N; do
+    for unit in $(seq 29); do
+        echo "XD${side}$unit OUT$side OUT$side sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66"
+    done
+done)
+cat "$root/ip/ota.spice" "$root/ip/cap_bank.spice" "$root/ip/integ1.spice" \
+    | awk -v extra="$dummies" '/^\.ends integ1/ {print extra} {print}' > integ1_schematic.spice
+netgen -batch lvs "integ1_lvs.spice integ1" "integ1_schematic.spice integ1" \
+    "$root/layout/lvs_setup.tcl" lvs.out > netgen.log 2>&1
+if ! grep -q "Circuits match uniquely" lvs.out || grep -q "Property errors" lvs.out; then
+    grep -A3 "Final result" lvs.out || true
+    exit 1
+fi
+echo "core: LVS circuits match uniquely"
+
+echo "core: done, layout in build/core/integ1.gds, parasitics in build/core/integ1_pex.spice"
