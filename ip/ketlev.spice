@@ -11,7 +11,7 @@ xinteg1 INP INN OUTN OUTP INTEG1_P INTEG1_N VCM IB1 HOLD T0 T1 T2 T3 VDDA VDD VS
 xinteg2 INTEG1_P INTEG1_N ERR_P ERR_N VCM IB2 HOLD T0 T1 T2 T3 VDDA VDD VSS integ2
 
 * carrier and comparators
-xcarrier CLK TRI_P TRI_N VCM IB3 IB4 IB5 IB6 T0 T1 T2 T3 VDDA VDD VSS carrier
+xcarrier CLK TRI_P TRI_N VCM IB3 IB4 IB5 T0 T1 T2 T3 PVDD VDDA VDD VSS carrier
 xcompare_high ERR_P ERR_N TRI_P TRI_N C1 IB7 VDDA VSS comparator
 * Swapped err inputs make this output C2N, low above the lower carrier.
 xcompare_low ERR_N ERR_P TRI_P TRI_N C2N IB8 VDDA VSS comparator
@@ -38,11 +38,25 @@ xleg_n GATE_P_N GATE_N_N GATE_C_N OUTN PVCM PVDD PGND power_stage
 xmid PVCM PVDD PGND pvcm_buffer
 
 * wire estimates
+* Capacitances are estimates of the routes in a 600 um by 400 um floor plan, about 0.15 fF/um on
+* metal 2 and 3 with the gate and junction loads left to the devices.
 cw_err_p ERR_P VSS 20f
 cw_err_n ERR_N VSS 20f
 cw_tri_p TRI_P VSS 30f
 cw_tri_n TRI_N VSS 30f
 cw_c1 C1 VSS 10f
 cw_c2n C2N VSS 10f
+cw_integ1_p INTEG1_P VSS 20f
+cw_integ1_n INTEG1_N VSS 20f
+cw_vcm VCM VSS 90f
+cw_hold HOLD VSS 90f
+cw_t0 T0 VSS 90f
+cw_t1 T1 VSS 90f
+cw_t2 T2 VSS 90f
+cw_t3 T3 VSS 90f
+cw_up_p UP_P PGND 40f
+cw_down_p DOWN_P PGND 40f
+cw_up_n UP_N PGND 40f
+cw_down_n DOWN_N PGND 40f
 
 .ends ketlev

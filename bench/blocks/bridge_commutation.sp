@@ -44,9 +44,12 @@ Rpvcm_esr pvcm_esr 0 0.05
 Rspeaker OUTP speaker_mid 16
 Lspeaker speaker_mid OUTN 30u
 
+* set the measurement reference
+Vref_supply ref_supply 0 {pvdd}
+
 .control
 set num_threads=1
-save OUTP OUTN PVCM PVDD GP_P GP_N GN_P GN_N GC_P GC_N i(Lspeaker) i(Vpvdd)
+save OUTP OUTN PVCM PVDD GP_P GP_N GN_P GN_N GC_P GC_N i(Lspeaker) i(Vpvdd) ref_supply
 tran 20n 20u
 
 * measure load current, supply and efficiency over the last 10 us
@@ -89,6 +92,61 @@ let pvcm_error = (pvcm_avg-pvdd_avg/2)*1e3
 let pvcm_ripple = pvcm_pp*1e3
 echo "pvcm_error_mv = $&pvcm_error"
 echo "pvcm_ripple_mv = $&pvcm_ripple"
+
+* time the last pulse in both legs (P leg high, N leg low)
+* The windows open 10 ns before the last H edges of the default share and polarity.
+* The A and B pair conducts once GC is a threshold below OUT or PVCM, whichever is higher.
+let supply = ref_supply[0]
+let on_p = v(ref_supply)-1
+let on_n = v(ref_supply)*0+1
+let high = v(ref_supply)*0.9
+let low = v(ref_supply)*0.1
+let on_c_p = (v(OUTP)+supply/2+abs(v(OUTP)-supply/2))/2-1
+let on_c_n = (v(OUTN)+supply/2+abs(v(OUTN)-supply/2))/2-1
+let pulse_on = 19.59e-6
+let pulse_off = 19.865e-6
+meas tran p_c_off when v(GC_P)=on_c_p rise=1 td=$&pulse_on
+meas tran p_p_on when v(GP_P)=on_p fall=1 td=$&pulse_on
+meas tran p_p_off when v(GP_P)=on_p rise=1 td=$&pulse_off
+meas tran p_c_on when v(GC_P)=on_c_p fall=1 td=$&pulse_off
+meas tran n_c_off when v(GC_N)=on_c_n rise=1 td=$&pulse_on
+meas tran n_n_on when v(GN_N)=on_n rise=1 td=$&pulse_on
+meas tran n_n_off when v(GN_N)=on_n fall=1 td=$&pulse_off
+meas tran n_c_on when v(GC_N)=on_c_n fall=1 td=$&pulse_off
+let dead_cp = (p_p_on-p_c_off)*1e9
+let dead_pc = (p_c_on-p_p_off)*1e9
+let dead_cn = (n_n_on-n_c_off)*1e9
+let dead_nc = (n_c_on-n_n_off)*1e9
+let match_on = abs(dead_cp-dead_cn)
+let match_off = abs(dead_pc-dead_nc)
+let dead_match = (match_on+match_off+abs(match_on-match_off))/2
+echo "dead_cp_ns = $&dead_cp"
+echo "dead_pc_ns = $&dead_pc"
+echo "dead_cn_ns = $&dead_cn"
+echo "dead_nc_ns = $&dead_nc"
+echo "dead_match_ns = $&dead_match"
+
+* measure the steepest OUT slope while each switch turns on
+let slope_p = deriv(v(OUTP))*1e-9
+let slope_n = deriv(v(OUTN))*1e-9
+meas tran start_p when v(GP_P)=high fall=1 td=$&pulse_on
+meas tran start_cp when v(GC_P)=high fall=1 td=$&pulse_off
+meas tran start_n when v(GN_N)=low rise=1 td=$&pulse_on
+meas tran start_cn when v(GC_N)=high fall=1 td=$&pulse_off
+let end_p = start_p+6e-9
+let end_cp = start_cp+6e-9
+let end_n = start_n+6e-9
+let end_cn = start_cn+6e-9
+meas tran rate_p max slope_p from=$&start_p to=$&end_p
+meas tran rate_cp max slope_p from=$&start_cp to=$&end_cp
+meas tran rate_n min slope_n from=$&start_n to=$&end_n
+meas tran rate_cn min slope_n from=$&start_cn to=$&end_cn
+let r_n = -rate_n
+let r_cn = -rate_cn
+echo "out_rate_p_on_vns = $&rate_p"
+echo "out_rate_c_up_vns = $&rate_cp"
+echo "out_rate_n_on_vns = $&r_n"
+echo "out_rate_c_down_vns = $&r_cn"
 
 * report the simulator effort
 let points = length(time)/20

@@ -34,7 +34,7 @@ Vref_vdd ref_vdd 0 {vdd/2}
 .control
 set num_threads=1
 option reltol=1e-4 method=gear
-save GP GN GC OUT UP H L ref_vdd v(Vpvdd#branch) ref_p ref_c ref_n ref_lo ref_hi ref_mid
+save GP GN GC OUT UP H L ref_vdd ref_p ref_c ref_n ref_lo ref_hi ref_mid
 tran 1n 1300n
 
 * dead times
@@ -80,6 +80,25 @@ echo "gn_rise_ns = $&e3"
 echo "gn_fall_ns = $&e4"
 echo "gc_rise_ns = $&e5"
 echo "gc_fall_ns = $&e6"
+
+* measure the steepest OUT slope while each switch turns on
+* P and N turn on from mid with little load current, and A and B pull OUT back from a diode.
+let slope = deriv(v(OUT))*1e-9
+let end_p = gp_f1+6e-9
+let end_c1 = gc_f1+6e-9
+meas tran gn_on when v(GN)=v(ref_lo) rise=1 td=690n
+meas tran gc_on2 when v(GC)=v(ref_hi) fall=1 td=990n
+let end_n = gn_on+6e-9
+let end_c2 = gc_on2+6e-9
+meas tran rate_p max slope from=$&gp_f1 to=$&end_p
+meas tran rate_c1 max slope from=$&gc_f1 to=$&end_c1
+meas tran rate_n min slope from=$&gn_on to=$&end_n
+meas tran rate_c2 max slope from=$&gc_on2 to=$&end_c2
+let r_n = -rate_n
+echo "out_rate_p_on_vns = $&rate_p"
+echo "out_rate_c_up_vns = $&rate_c1"
+echo "out_rate_n_on_vns = $&r_n"
+echo "out_rate_c_up2_vns = $&rate_c2"
 
 * delay from H to P on and from L to N on
 meas tran t_h when v(H)=v(ref_vdd) rise=1 td=90n
