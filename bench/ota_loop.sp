@@ -2,6 +2,9 @@
 .include ../ip/ota.spice
 .include ../ip/cap_bank.spice
 .include ../ip/bias.spice
+.include ../ip/integ1.spice
+.include ../ip/integ2.spice
+.include ../ip/comparator.spice
 
 * Method
 * The differential loops are opened at the ota inputs by Middlebrook's double injection,
@@ -17,12 +20,13 @@
 * supplies and references
 VDDA vdda 0 {vdd}
 VDD vdd 0 {vdd}
-VCM vcm 0 dc 0.9 ac 1
 VIN vin 0 0.9
 VBR vbr 0 {pvdd/2}
-IB1 vdda ib1 10u
-IB2 vdda ib2 10u
-IB3 vdda ib3 10u
+
+* VCM and the bias currents come from the bias block below. VCMI carries only the ac drive
+* of the common-mode references, in the second run, because in the first it would reach the
+* bias amplifier's gate line through the output mirrors.
+VCMI vcm vcmb dc 0 ac 0
 
 * integ1: Rin from the input, Rfb from the bridge, banks at code 6
 XA1 s1pi s1ni o1n o1p vcm ib1 vdda 0 ota
@@ -62,14 +66,14 @@ IJ2P 0 s2pi dc 0 ac 0
 IJ2N 0 s2ni dc 0 ac 0
 XC2P s2p z2p 0 vdd vdd 0 vdd 0 cap_bank
 XC2N s2n z2n 0 vdd vdd 0 vdd 0 cap_bank
-XR2P vin s2p 0 sky130_fd_pr__res_high_po w=0.35 l=277.6
-XR2N vin s2n 0 sky130_fd_pr__res_high_po w=0.35 l=277.6
-XZ2P z2p o2p 0 sky130_fd_pr__res_high_po w=0.35 l=221.8
-XZ2N z2n o2n 0 sky130_fd_pr__res_high_po w=0.35 l=221.8
+XR2P vin s2p 0 sky130_fd_pr__res_high_po w=0.35 l=189
+XR2N vin s2n 0 sky130_fd_pr__res_high_po w=0.35 l=189
+XZ2P z2p o2p 0 sky130_fd_pr__res_high_po w=0.35 l=151.2
+XZ2N z2n o2n 0 sky130_fd_pr__res_high_po w=0.35 l=151.2
 XF2P z2p o2p sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 XF2N z2n o2n sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-RL2P o2p vcm 50k
-RL2N o2n vcm 50k
+RL2P o2p vin 50k
+RL2N o2n vin 50k
 CW2P o2p 0 1p
 CW2N o2n 0 1p
 E2 d2 0 o2p o2n 1
@@ -86,8 +90,8 @@ IJ3P 0 s3pi dc 0 ac 0
 IJ3N 0 s3ni dc 0 ac 0
 XC3P s3p o3p 0 vdd vdd 0 vdd 0 cap_bank
 XC3N s3n o3n 0 vdd vdd 0 vdd 0 cap_bank
-RL3P o3p vcm 50k
-RL3N o3n vcm 50k
+RL3P o3p vin 50k
+RL3N o3n vin 50k
 CW3P o3p 0 1p
 CW3N o3n 0 1p
 E3 d3 0 o3p o3n 1
@@ -101,17 +105,28 @@ L3N h3n s3n 1g
 * bias amplifier with its ten loads
 VREFS vrefs 0 dc 1.2 ac 1
 RREF vrefs vref 1k
-XB vref vcmb b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 vdda 0 bias
-XD1 b1 b1 0 0 sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
-XD2 b2 b2 0 0 sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
-XD3 b3 b3 0 0 sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
-XD4 b4 b4 0 0 sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
-XD5 b5 b5 0 0 sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
+XB vref vcmb ib1 ib2 ib3 b4 b5 b6 b7 b8 b9 b10 vdda 0 bias
 XD6 b6 b6 0 0 sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
-XD7 b7 b7 0 0 sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
-XD8 b8 b8 0 0 sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
 XD9 b9 b9 0 0 sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
 XD10 b10 b10 0 0 sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
+
+* class-D loop: integ1 and integ2 as instanced, code 6, comparators as the load
+* The comparators' triangle inputs sit at the carrier's centre on a source of their own, so the
+* ac on err does not reach the bias through them.
+* The bridge is an ac source on OUTP and OUTN, entering integ1 crossed. A dc servo from err
+* (through 1 GH, no effect in ac) sets the operating point, as the modulator does in use.
+XD1 vin vin outn_ac outp_ac d1p d1n vcmb b4 0 0 vdd vdd 0 vdda vdd 0 integ1
+XD2 d1p d1n errp errn vcmb b5 0 0 vdd vdd 0 vdda vdd 0 integ2
+XK1 errp errn vtri vtri c1 b7 vdda 0 comparator
+XK2 errn errp vtri vtri c2n b8 vdda 0 comparator
+VTRI vtri 0 0.9
+E4 d4 0 errp errn 1
+L4 d4 f4 1g
+R4 f4 0 1
+BOP outp 0 v={pvdd/2} + 5*v(f4)
+BON outn 0 v={pvdd/2} - 5*v(f4)
+VOP outp_ac outp dc 0 ac 0
+VON outn_ac outn dc 0 ac 0
 
 .control
 set num_threads=1
@@ -119,6 +134,7 @@ set num_threads=1
 * operating point
 op
 echo "ota_loop: summing nodes $&v(s1p) $&v(s2p) $&v(s3p), outputs $&v(o1p) $&v(o2p) $&v(o3p)"
+echo "ota_loop: class-D loop err $&v(errp) $&v(errn), integ1 $&v(d1p) $&v(d1n)"
 
 * voltage injection, with the common-mode and bias references driven too
 ac dec 40 1k 1g
@@ -126,19 +142,9 @@ let tv1 = -v(s1p,s1n)/v(s1pi,s1ni)
 let tv2 = -v(s2p,s2n)/v(s2pi,s2ni)
 let tv3 = -v(s3p,s3n)/v(s3pi,s3ni)
 
-* common-mode and bias return ratios
-let h1 = v(xa1.cms)/v(vcm)
-let h2 = v(xa2.cms)/v(vcm)
-let h3 = v(xa3.cms)/v(vcm)
+
+* bias closed-loop ratio
 let hb = v(xb.n)/v(vref)
-let c1 = h1/(1-h1)
-let c2 = h2/(1-h2)
-let c3 = h3/(1-h3)
-let tb = hb/(1-hb)
-let q1 = 180/pi*cph(c1)
-let q2 = 180/pi*cph(c2)
-let q3 = 180/pi*cph(c3)
-let qb = 180/pi*cph(tb)
 
 * current injection
 alter @vj1p[acmag] = 0
@@ -153,56 +159,42 @@ alter @ij2p[acmag] = 0.5
 alter @ij2n[acmag] = -0.5
 alter @ij3p[acmag] = 0.5
 alter @ij3n[acmag] = -0.5
+alter @vrefs[acmag] = 0
+alter @vcmi[acmag] = 1
+alter @vop[acmag] = 0.5
+alter @von[acmag] = -0.5
 ac dec 40 1k 1g
 let ti1 = (i(vj1p) - i(vj1n))/(1 - i(vj1p) + i(vj1n))
 let ti2 = (i(vj2p) - i(vj2n))/(1 - i(vj2p) + i(vj2n))
 let ti3 = (i(vj3p) - i(vj3n))/(1 - i(vj3p) + i(vj3n))
 
-* combine the two injections
-let t1 = (ac1.tv1*ti1 - 1)/(ac1.tv1 + ti1 + 2)
-let t2 = (ac1.tv2*ti2 - 1)/(ac1.tv2 + ti2 + 2)
-let t3 = (ac1.tv3*ti3 - 1)/(ac1.tv3 + ti3 + 2)
-let p1 = 180/pi*cph(t1)
-let p2 = 180/pi*cph(t2)
-let p3 = 180/pi*cph(t3)
-let c1 = ac1.c1
-let c2 = ac1.c2
-let c3 = ac1.c3
-let tb = ac1.tb
-let q1 = ac1.q1
-let q2 = ac1.q2
-let q3 = ac1.q3
-let qb = ac1.qb
+* common-mode closed-loop ratios
+let h1 = v(xa1.cms)/v(vcm)
+let h2 = v(xa2.cms)/v(vcm)
+let h3 = v(xa3.cms)/v(vcm)
 
-* phase at the last unity crossing of each
-meas ac f_integ1 when vdb(t1)=0 fall=last
-meas ac f_integ2 when vdb(t2)=0 fall=last
-meas ac f_carrier when vdb(t3)=0 fall=last
-meas ac f_bias when vdb(tb)=0 fall=last
-meas ac f_cm1 when vdb(c1)=0 fall=last
-meas ac f_cm2 when vdb(c2)=0 fall=last
-meas ac f_cm3 when vdb(c3)=0 fall=last
-meas ac a_integ1 find p1 at=f_integ1
-meas ac a_integ2 find p2 at=f_integ2
-meas ac a_carrier find p3 at=f_carrier
-meas ac a_bias find qb at=f_bias
-meas ac a_cm1 find q1 at=f_cm1
-meas ac a_cm2 find q2 at=f_cm2
-meas ac a_cm3 find q3 at=f_cm3
+* class-D loop
+* L = -Km*b*H*exp(-s*40 ns), H from the bridge to err. The carrier's Atri goes as 1/(R*C) with
+* the same resistor and bank, so Km = 10*Rfb*C1/4 us, and Rfb*C1 is read from integ1's gain
+* at 20 kHz. b is the load divider 16/(16 + 2*Rleg) for Rleg 0.6 and 1.2 ohm.
+let hd = v(errp,errn)/v(outp_ac,outn_ac)
+let g1 = mag(v(d1p,d1n)/v(outp_ac,outn_ac))
+meas ac g1_20k find g1 at=20k
+let rfb_c1 = 1/(2*pi*20e3*g1_20k)
+let km = 10*rfb_c1/4e-6
+let turn = -2*pi*frequency*40e-9
+let lhigh = -km*0.930*hd*(cos(turn) + j(sin(turn)))
+let llow = -km*0.870*hd*(cos(turn) + j(sin(turn)))
+let rfb_c1_us = rfb_c1*1e6
+print rfb_c1_us km
 
-* report each margin and the worst
-let pm_integ1 = 180 + a_integ1
-let pm_integ2 = 180 + a_integ2
-let pm_carrier = 180 + a_carrier
-let pm_bias = 180 + a_bias
-let pm_cm1 = 180 + a_cm1
-let pm_cm2 = 180 + a_cm2
-let pm_cm3 = 180 + a_cm3
-print pm_integ1 pm_integ2 pm_carrier pm_bias pm_cm1 pm_cm2 pm_cm3
-let dm = min(vecmin(pm_integ1), vecmin(pm_integ2))
-let dm = min(dm, min(vecmin(pm_carrier), vecmin(pm_bias)))
-let cm = min(vecmin(pm_cm1), min(vecmin(pm_cm2), vecmin(pm_cm3)))
-echo "dm_pm_deg = $&dm"
-echo "cm_pm_deg = $&cm"
+* hand the ratios to tools/loopgain.py
+let tv1 = ac1.tv1
+let tv2 = ac1.tv2
+let tv3 = ac1.tv3
+let hb = ac1.hb
+set wr_singlescale
+set wr_vecnames
+wrdata ota_loop.txt tv1 ti1 tv2 ti2 tv3 ti3 hb h1 h2 h3 lhigh llow
 .endc
 .end

@@ -32,17 +32,12 @@ save PVCM PVCM_PIN
 ac dec 40 1 100meg
 let loop = -v(PVCM)/v(PVCM_PIN)
 let loop_db = db(loop)
-let loop_deg = 180/pi*cph(loop)
-meas ac f_unity when loop_db=0 fall=1
-meas ac phase_unity find loop_deg at=f_unity
-meas ac phase_dc find loop_deg at=1
 meas ac gain_dc find loop_db at=1
-* Count the phase from its value at 1 Hz, where the capacitor alone sets about -90 deg.
-let turns = floor((phase_dc+180)/360)
-let pm = 180 + phase_unity - 360*turns
-let unity_khz = f_unity/1e3
 echo "dc_loop_gain_db = $&gain_dc"
-echo "unity_khz = $&unity_khz"
-echo "pm_deg = $&pm"
+
+* hand the loop to tools/loopgain.py
+set wr_singlescale
+set wr_vecnames
+wrdata pvcm_loop.txt loop
 .endc
 .end

@@ -5,14 +5,12 @@
 .include ../ip/integ2.spice
 .include ../ip/tc_replica.spice
 
-* design time constants: Rin*C1 and R2*C2 at code 6
-.param tau1_nominal = 1u
-.param tau2_nominal = 3.063u
+* input steps
+* tools/tau.py takes each slope from 0.5 to 1.7 us after its step, and holds Rin*C1 and R2*C2
+* at code 6 to their design values, 1 us and 3.063 us.
 .param step_time = 15u
 .param step_input = 0.05
 .param reverse_time = 16.75u
-.param slope_start = 0.5u
-.param slope_stop = 1.7u
 .param bridge_mid = 2.5
 
 xbias VREF VCM IB1 IB2 IB3 IB4 IB5 IB6 IB7 IB8 IB9 IB10 VDDA 0 bias
@@ -35,19 +33,14 @@ cload1_n integ1_n 0 100f
 cload2_p integ2_p 0 200f
 cload2_n integ2_n 0 200f
 
-.tran 20n 18.5u
-.meas tran hold_fall when v(hold)={vdd/2} fall=1
-.meas tran code find par('(8*v(t3)+4*v(t2)+2*v(t1)+v(t0))/vdd') at={step_time}
-.meas tran integ1_up_start find par('v(integ1_p)-v(integ1_n)') at={step_time+slope_start}
-.meas tran integ1_up_end find par('v(integ1_p)-v(integ1_n)') at={step_time+slope_stop}
-.meas tran integ1_down_start find par('v(integ1_p)-v(integ1_n)') at={reverse_time+slope_start}
-.meas tran integ1_down_end find par('v(integ1_p)-v(integ1_n)') at={reverse_time+slope_stop}
-.meas tran integ2_up_start find par('v(integ2_p)-v(integ2_n)') at={step_time+slope_start}
-.meas tran integ2_up_end find par('v(integ2_p)-v(integ2_n)') at={step_time+slope_stop}
-.meas tran integ2_down_start find par('v(integ2_p)-v(integ2_n)') at={reverse_time+slope_start}
-.meas tran integ2_down_end find par('v(integ2_p)-v(integ2_n)') at={reverse_time+slope_stop}
-* tau = 2 * (2 * step_input) / (slope up - slope down), in us
-.meas tran tau1_us param='4*step_input*(slope_stop-slope_start)*1e6/abs((integ1_up_end-integ1_up_start)-(integ1_down_end-integ1_down_start))'
-.meas tran tau2_us param='4*step_input*(slope_stop-slope_start)*1e6/abs((integ2_up_end-integ2_up_start)-(integ2_down_end-integ2_down_start))'
-.meas tran tau_error_pct param='100*max(abs(tau1_us*1e-6/tau1_nominal-1),abs(tau2_us*1e-6/tau2_nominal-1))'
+.tran 5n 18.5u
+.control
+save v(hold) v(vdd) v(t0) v(t1) v(t2) v(t3) v(integ1_p) v(integ1_n) v(integ2_p) v(integ2_n)
+run
+let trim = (8*v(t3) + 4*v(t2) + 2*v(t1) + v(t0))/v(vdd)
+meas tran code find trim at=15u
+set wr_singlescale
+set wr_vecnames
+wrdata tc_search.txt v(hold) v(integ1_p) v(integ1_n) v(integ2_p) v(integ2_n)
+.endc
 .end

@@ -54,16 +54,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     needed = ["time", "v(outp)", "v(outn)", "v(hold)", "i(lspeaker)"]
     needed += [name for supply in SUPPLIES for name in (f"v({supply})", f"i(v{supply})")]
-    print(f"efficiency: reading {args.waveform}", file=sys.stderr)
-    try:
-        results = measure(waveforms.read(args.waveform, needed), args.idle, args.loaded, args.resistance)
-    except waveforms.WaveformError as error:
-        print(f"Error: {error}")
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
+    return waveforms.report("efficiency", args.waveform, needed,
+                            lambda columns: measure(columns, args.idle, args.loaded, args.resistance))
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -37,16 +37,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("waveform")
     args = parser.parse_args(argv)
-    print(f"settle: reading {args.waveform}", file=sys.stderr)
-    try:
-        results = measure(waveforms.read(args.waveform, ["time", "v(pvcm)", "v(pvdd)", "v(vcm)", "integ1_cm"]))
-    except waveforms.WaveformError as error:
-        print(f"Error: {error}")
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
+    return waveforms.report("settle", args.waveform, ["time", "v(pvcm)", "v(pvdd)", "v(vcm)", "integ1_cm"], measure)
 
 if __name__ == "__main__":
     sys.exit(main())

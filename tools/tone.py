@@ -72,9 +72,8 @@ def main(argv=None):
     if not args.step and not args.tone:
         parser.error("give --step, --tone or both")
     needed = ["time", "v(outp)", "v(outn)", "v(inp)", "v(inn)", "v(pvdd)", "v(hold)", "i(lspeaker)"]
-    print(f"tone: reading {args.waveform}", file=sys.stderr)
-    try:
-        columns = waveforms.read(args.waveform, needed)
+
+    def measure(columns):
         first = min(window[0] for window in (args.step, args.tone) if window)
         waveforms.hold_released(columns, first, 5e-6)
         results = {}
@@ -85,13 +84,9 @@ def main(argv=None):
             results["amplitude_v"] = output_amplitude(columns, args.frequency, *args.tone)
             results["load_w"] = load_power(columns, args.resistance, *args.tone)
             results["cm_error_mv"] = 1e3 * abs(common_mode_error(columns, *args.tone))
-    except waveforms.WaveformError as error:
-        print(f"Error: {error}")
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+        return results
 
+    return waveforms.report("tone", args.waveform, needed, measure)
 
 if __name__ == "__main__":
     sys.exit(main())

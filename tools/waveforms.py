@@ -1,5 +1,7 @@
 """Waveform files written by ngspice's wrdata, and the integrals the benches measure with."""
 
+import sys
+
 import numpy as np
 
 
@@ -102,3 +104,16 @@ def hold_released(columns, start, settle):
     if fall > start - settle:
         raise WaveformError(f"HOLD falls at {fall * 1e6:.2f} us, less than {settle * 1e6:g} us before the window at {start * 1e6:.2f} us")
     return fall
+
+
+def report(tool, path, needed, measure):
+    """Read a waveform, measure it and print each figure as 'name = value'; 1 on any error."""
+    print(f"{tool}: reading {path}", file=sys.stderr)
+    try:
+        results = measure(read(path, needed))
+    except WaveformError as error:
+        print(f"Error: {error}")
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    return 0
