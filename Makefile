@@ -5,10 +5,12 @@ CONFIG := signoff/ketlev.toml
 JOBS ?= $(shell nproc)
 PYTHON ?= python3
 
-WHOLE_DRIVER := dc_load tone_50mw tone_400mw supply_loss
-BENCHES := $(WHOLE_DRIVER) tc_search startup ota_loop pvcm_loop logic flow
+WHOLE_DRIVER := dc_load tone_50mw tone_400mw supply_loss overload
+BENCHES := $(WHOLE_DRIVER) tc_search startup carrier_wave carrier_duty shifter_chain mod_logic_filter integ2_step \
+	ota_loop pvcm_dc pvcm_loop logic flow
+CROSSED := ss_cold_fastrc,ff_hot_low,tt_rc_high,tt_rc_low
 
-.PHONY: all rtl typ corners mc test pytest signoff core thd flow datasheet clean
+.PHONY: all rtl typ corners crossed converge mc test pytest signoff core layout thd flow datasheet clean
 
 all: rtl
 
@@ -20,15 +22,24 @@ build/rtl/tc_search.vvp: rtl/tc_search.sv bench/cosim/tc_search_cosim.sv
 	iverilog -g2012 -Wall -o $@ -s tc_search_cosim bench/cosim/tc_search_cosim.sv rtl/tc_search.sv
 
 # Run the whole-driver benches at the typical corner
-typ: rtl
+typ: rtl layout
 	$(SIGNOFF) sim $(CONFIG) $(WHOLE_DRIVER) --corner tt -j $(JOBS) --out build/typ
 
 # Run every bench at every corner its rows name
-corners: rtl
+corners: rtl layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCHES) -j $(JOBS) --out build/corners
 
+# Run each block's shortest bench at the crossed corners, outside CI
+crossed:
+	$(SIGNOFF) sim bench/crossed.toml ota_ac cap_bank_ac integ1_step comparator_delay bias_op bias_startup \
+		tc_replica_search tc_comparator_offset --corner $(CROSSED) -j $(JOBS) --out build/crossed
+
+# Run each whole-driver bench at tt with a four times smaller maximum step
+converge: rtl layout
+	$(PYTHON) bench/converge.py -j $(JOBS)
+
 # Run the mismatch samples
-mc: rtl
+mc: rtl layout
 	$(SIGNOFF) sim $(CONFIG) tc_search --samples 30 -j $(JOBS) --out build/mc
 
 # Run the measurement tests, then the whole sign-off
@@ -37,15 +48,25 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
+	$(SIGNOFF) run signoff/core.toml -j $(JOBS)
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+
+# Draw the first integrator and check it (Magic and KLayout DRC, netgen LVS, extraction)
+layout:
+	bash layout/core.sh
+
+# Sign off the drawn integrator, then rerun its bench and the whole-driver benches on it
+core: layout rtl
+	$(SIGNOFF) run signoff/core.toml -j $(JOBS)
+	$(SIGNOFF) sim $(CONFIG) $(WHOLE_DRIVER) tc_search --corner tt --samples 0 -j $(JOBS) --out build/core/benches
 
 # Take the search logic through the stock OpenROAD flow
 flow:
 	bash flow/run.sh
 
 # Parts not built yet
-core thd datasheet:
+thd datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
 

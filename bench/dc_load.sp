@@ -8,7 +8,9 @@
 vaudio_p audio_p 0 pwl(0 {audio_common} {load_time} {audio_common} {load_time+1u} {audio_common+load_input})
 vaudio_n audio_n 0 pwl(0 {audio_common} {load_time} {audio_common} {load_time+1u} {audio_common-load_input})
 
-.tran 20n 46u
+* The maximum step is set by the convergence run (bench/converge.py).
+.param max_step = 5n
+.tran {max_step} 46u 0 {max_step} uic
 .control
 save v(outp) v(outn) v(hold) v(pvdd) v(vdda) v(vdd) i(vpvdd) i(vvdda) i(vvdd) i(lspeaker)
 run

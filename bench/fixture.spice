@@ -13,31 +13,35 @@
 .param pvdd_decoupling = 10u
 .param supply_decoupling = 100n
 .param vdd_early = 1
+.param supply_ramp = 0.2u
 .param vdd_rise = 1
 .param vdd_fall = 2
+.param vdd_fall_time = 1u
 .param vdda_fall = 2
 .param vdda_return = 3
 
 * supplies through their source impedance, decoupled at the pins
-* VDD and VDDA stay up unless a bench moves their rise and fall times into its run.
+* Runs start with uic. PVDD and its decoupling are up at the start, as on a board where the bridge
+* supply came first, and VDD and VDDA ramp from zero. VDD and VDDA then stay up unless a bench moves
+* their rise and fall times into its run.
 vpvdd pvdd_src 0 {pvdd}
 rpvdd pvdd_src PVDD {pvdd_source}
 cpvdd PVDD pvdd_esr {pvdd_decoupling}
 rpvdd_esr pvdd_esr 0 0.01
-vvdda vdda_src 0 pwl(0 {vdd} {vdda_fall} {vdd} {vdda_fall+1u} 0 {vdda_return} 0 {vdda_return+1u} {vdd})
+vvdda vdda_src 0 pwl(0 0 {supply_ramp} {vdd} {vdda_fall} {vdd} {vdda_fall+1u} 0 {vdda_return} 0 {vdda_return+1u} {vdd})
 rvdda vdda_src VDDA {supply_source}
 cvdda VDDA 0 {supply_decoupling}
-vvdd vdd_src 0 pwl(0 {vdd*vdd_early} {vdd_rise} {vdd*vdd_early} {vdd_rise+1u} {vdd} {vdd_fall} {vdd} {vdd_fall+1u} 0)
+vvdd vdd_src 0 pwl(0 0 {supply_ramp} {vdd*vdd_early} {vdd_rise} {vdd*vdd_early} {vdd_rise+1u} {vdd} {vdd_fall} {vdd} {vdd_fall+vdd_fall_time} 0)
 rvdd vdd_src VDD {supply_source}
 cvdd VDD 0 {supply_decoupling}
 
 * reference and clock
 vvref vref_src 0 {vref_level}
 rvref vref_src VREF {vref_source}
-* The clock sits at mid-rail for the operating point and starts a quarter period early, low,
+* Hold the clock at mid-rail while the supplies ramp, then start it a quarter period early, low,
 * so the carrier begins centred, as it is after the 500 us that RST_N is held in use.
 vclk clk_src clk_run pulse(0 {vdd} {clock_period/2} {clock_edge} {clock_edge} {duty*clock_period-clock_edge} {clock_period})
-vclk_start clk_run 0 pwl(0 {vdd/2} {clock_period/4} {vdd/2} {clock_period/4+clock_edge} 0)
+vclk_start clk_run 0 pwl(0 0 {supply_ramp} {vdd/2} {clock_period/4} {vdd/2} {clock_period/4+clock_edge} 0)
 rclk clk_src CLK {clock_source}
 vrst rst_src 0 pwl(0 0 {release_time} 0 {release_time+clock_edge} {vdd})
 rrst rst_src RST_N {clock_source}
@@ -57,3 +61,6 @@ xbuf_reset reset_q 0 0 VDD VDD TC_RESET sky130_fd_sc_hd__buf_2
 xbuf_charge charge_q 0 0 VDD VDD TC_CHARGE sky130_fd_sc_hd__buf_2
 xbuf_done done_q 0 0 VDD VDD DONE sky130_fd_sc_hd__buf_2
 xbuf_hold hold_q 0 0 VDD VDD HOLD sky130_fd_sc_hd__buf_2
+
+* preset bridge supply
+.ic v(PVDD)={pvdd}

@@ -27,4 +27,17 @@ lspeaker speaker_mid OUTN {speaker_inductance}
 cpvcm PVCM pvcm_esr_node {pvcm_capacitance}
 rpvcm_esr pvcm_esr_node 0 {pvcm_esr}
 
-xdut INP INN OUTP OUTN PVCM PVDD 0 VDDA VDD 0 VREF CLK HOLD T0 T1 T2 T3 TC_CHARGE TC_RESET TC_CMP ketlev
+* bond wires and package, estimates for 1.5 mm of 25 um gold and the lead frame
+.param bond_resistance = 80m
+rbond_pvdd PVDD PVDD_DIE {bond_resistance}
+rbond_pgnd PGND_DIE 0 {bond_resistance}
+rbond_outp OUTP_DIE OUTP {bond_resistance}
+rbond_outn OUTN_DIE OUTN {bond_resistance}
+rbond_pvcm PVCM_DIE PVCM {bond_resistance}
+
+xdut INP INN OUTP_DIE OUTN_DIE PVCM_DIE PVDD_DIE PGND_DIE VDDA VDD 0 VREF CLK HOLD T0 T1 T2 T3 TC_CHARGE TC_RESET TC_CMP ketlev
+
+* preset mid-rail and the bridge gates in State 3
+.ic v(PVCM)={pvdd/2} v(PVCM_DIE)={pvdd/2} v(PVDD_DIE)={pvdd}
+.ic v(xdut.GATE_P_P)={pvdd} v(xdut.GATE_N_P)=0 v(xdut.GATE_C_P)=0
+.ic v(xdut.GATE_P_N)={pvdd} v(xdut.GATE_N_N)=0 v(xdut.GATE_C_N)=0

@@ -7,7 +7,9 @@
 vaudio_p audio_p 0 sin({audio_common} {tone_input} 20k)
 vaudio_n audio_n 0 sin({audio_common} {-tone_input} 20k)
 
-.tran 20n 69u
+* The maximum step is set by the convergence run (bench/converge.py).
+.param max_step = 5n
+.tran {max_step} 69u 0 {max_step} uic
 .control
 save v(outp) v(outn) v(inp) v(inn) v(hold) v(pvdd) i(lspeaker)
 run

@@ -4,7 +4,9 @@ Design review
 The plan of ketlev was reviewed before any circuit was designed. The reviewers had no part in the
 plan and worked from the requirements and the plan alone, by reading and arithmetic. Each finding
 below was checked against the kit's model files and fixed in the plan before design started, and
-no requirement was eased. A second reading of the plan later added the cases C1 and C2.
+no requirement was eased. A second reading of the plan later added the cases C1 and C2. The review
+of the first cut (D1 to D12) and the review of the plan changed after it (P1 to P5) follow in a
+second table.
 
 The column "Covered" says whether the named bench or test runs in CI today.
 
@@ -118,3 +120,141 @@ The column "Covered" says whether the named bench or test runs in CI today.
        reports the worst offset and idle current.
      - ``dc_load`` rows iq_mismatch and offset_mismatch, both reported. The samples run in CI, but
        their operating point does not converge yet (see the pending list).
+
+Review of the first cut
+-----------------------
+
+The landed first cut was reviewed from its netlists and benches, and each fault below was shown by
+a short simulation of a copy of the project. The plan was changed where the cause lay in it, and the
+changed plan was read again (P1 to P5). The column "Covered by" names the bench or test and says
+whether it runs in CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1
+     - high
+     - At ss_cold, PVDD 5.0 and 5.5 V, each level shifter's reset NMOS (gate on VDD, source on IN)
+       pulled its latch's set node down through IN into the ``mod_logic`` output, lost to the
+       latch PMOS, and left P on: the bridge locked in State 1. The block bench drove one shifter
+       from an ideal source and passed.
+     - Set and reset NMOS both have their sources on PGND, and the reset is driven by an inverter
+       of IN inside the shifter, so no latch current reaches IN.
+     - ``shifter_chain`` (all four shifters from the real ``mod_logic`` into both legs, rows
+       shifter_lock, shifter_delay, shifter_static), every corner and PVDD. Runs in CI. The planted
+       fault @@FAULT@@ puts the old reset back.
+   * - D2
+     - high
+     - The step overshoot had not converged in time step: 60.5 % with 20 ns steps against 17.4 % with
+       2 ns at tt, PVDD 5.5 V.
+     - Every whole-driver bench sets its maximum step from a run at tt with a four times smaller
+       step (``make converge``), and the README gives both figures.
+     - ``tone_50mw`` (overshoot_pct) at every corner, in CI; ``make converge`` outside CI.
+   * - D3
+     - high
+     - With a fixed 0.5 V carrier the modulator gain, the crossover and the ripple on err scaled
+       with PVDD.
+     - The carrier's slope current follows PVDD through a res_high_po divider and a
+       voltage-to-current converter on a resistor matched to the loop's, so Atri = PVDD/10.
+     - ``carrier_wave`` (carrier_amplitude at PVDD 3.0 and 5.5 V) and ``tone_50mw`` at both PVDD,
+       every corner. Runs in CI.
+   * - D4
+     - medium
+     - The minimum-width filter (AND of the signal and its delayed copy) delayed only the rising
+       edge, so passing pulses were shortened by 5 to 8 ns.
+     - A majority gate of the signal, its copy delayed through four full-swing stages, and its own
+       output, so both edges are delayed alike.
+     - ``mod_logic_filter`` (3.5 ns dropped, 9 and 20 ns kept within 1 ns, H and L skew), every
+       corner, in CI. The 5 ns pulse is dropped at slow corners and is on the pending list.
+   * - D5
+     - medium
+     - With the bridge held in State 2 the ``integ1`` summing node reached 1.99 V and forward-biased
+       p+ junctions. Clipping recovery had no bench.
+     - PMOS clamps between the two summing nodes of each integrator, gated by the outputs.
+     - ``integ2_step`` (integ1 and integ2 summing nodes with the bridge held clipped) and
+       ``overload`` (recovery time, summing-node range), every corner. Run in CI.
+   * - D6
+     - medium
+     - ``supply_loss`` passed with a bridge that never ran, and ``carrier_wave`` with a stopped
+       carrier.
+     - Rows on the output before the faults and on the carrier's amplitude and frequency.
+     - ``supply_loss`` (supply_running, supply_held) and ``carrier_wave`` (carrier_amplitude,
+       carrier_frequency), every corner. Run in CI.
+   * - D7
+     - medium
+     - ``carrier_wave`` and ``ota_loop`` took ideal bias currents and an ideal VCM.
+     - Both take their currents and VCM from ``bias``, fed from VREF through 1 kohm.
+     - ``carrier_wave``, ``carrier_duty`` and ``ota_loop``, every corner. Run in CI.
+   * - D8
+     - medium
+     - Few wire loads, no resistance in the power paths, and none on the gate nets.
+     - Estimated metal resistance of OUT, PVDD and PGND inside ``power_stage``, bond resistance in
+       the harness, and capacitance on the long nets of ``ketlev``. The gate-net estimates came
+       with the rate-controlled driver, which was not kept.
+     - The whole-driver benches, every corner, in CI. Gate-net loads are on the pending list.
+   * - D9
+     - medium
+     - The ``dc_load`` mismatch samples never converged, and ``iq_mismatch`` was made a stretch row.
+     - Whole-driver benches start from a defined state with ``uic`` (PVDD and PVCM preset, VDD
+       and VDDA ramped from zero, bridge gates preset to State 3), with no operating point.
+       ``iq_mismatch`` gates at 3 mA again.
+     - ``dc_load`` in three mismatch samples at tt (iq_mismatch, offset_mismatch). Runs in CI.
+       @@D9@@
+   * - D10
+     - high
+     - A whole-driver run cost 8.6 s per simulated microsecond, and CI took 75 minutes or more.
+     - Runs start without an operating point, save only what they measure, and the bench budgets
+       were set again. A rate-controlled gate driver was tried and cost more (see
+       ``doc/failures.md``).
+     - The README's CPU table and the side-by-side ``tone_400mw`` run. @@D10@@
+   * - D11
+     - low
+     - PVCM moved -80 mV sourcing 20 mA at ss_hot, PVDD 3.0 V.
+     - Eight times the first stage's gain resistance.
+     - ``pvcm_dc`` (pvcm_source, pvcm_sink at PVDD 3.0 and 5.5 V), every corner, in CI. At tt and
+       ss_hot, PVDD 3.0 V it still reads -22.6 and -28.4 mV, which is on the pending list.
+   * - D12
+     - low
+     - The Middlebrook combination and worst pick in ``ota_loop``, the phase unwrap in
+       ``pvcm_loop`` and the tau arithmetic in ``tc_search`` had no known-answer test.
+     - The arithmetic moved into ``tools/loopgain.py`` and ``tools/tau.py``.
+     - ``tests/test_loopgain.py`` and ``tests/test_tau.py``, in CI.
+   * - P1
+     - high
+     - A VDD-absent detector tripping near 1 V left a band of VDD where neither input could flip
+       the latch, so a leg held high stayed high.
+     - The detector is a scaled copy of the input NMOS with its gate on VDD (eight units in series
+       against an eighth of the latch current), so it trips while the input pair still has twofold
+       margin.
+     - ``shifter_chain`` (vdd_detector_margin, vdd_sag_leg) and ``supply_loss`` (VDD sagging
+       through 1.6 to 1.0 V with a leg held high), every corner. Run in CI.
+   * - P2
+     - medium
+     - Only P and N had a controlled turn-on rate, so A and B turned on at 5 to 10 V/ns.
+     - A rate-controlled driver for P, N and GC was designed and reached 2 to 3.6 V/ns, but it cost
+       more CPU and longer dead times at PVDD 3.0 V, and was not kept.
+     - Not covered. The OUT edge rate is on the pending list.
+   * - P3
+     - high
+     - The CPU table assumed a speed-up nobody had measured.
+     - Budgets set again from a 10 us run of the driver; the model will run beside the transistors
+       in ``tone_400mw``; ``supply_loss`` ends soon after the bridge reaches mid.
+     - The README's CPU table. @@P3@@
+   * - P4
+     - medium
+     - An RC delay only partly charges on a short pulse, so the majority filter would still shorten
+       pulses near its threshold.
+     - The delayed copy comes from four full-swing stages.
+     - ``mod_logic_filter`` at 5, 9 and 20 ns, every corner, in CI.
+   * - P5
+     - medium
+     - In clipping, ``integ2``'s summing nodes follow ``integ1``'s clamped outputs and fall below the
+       amplifier's range.
+     - The clamp joins the two summing nodes, which sit at virtual ground while the loop is closed.
+     - ``integ2_step`` (integ2_clip_low, integ2_clip_high) and ``overload``, every corner, in CI.

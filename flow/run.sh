@@ -18,6 +18,7 @@ for tool in make yosys openroad klayout; do
   command -v $tool > /dev/null || { echo "run.sh: $tool not found" >&2; exit 1; }
 done
 
+# Point TMPDIR at /tmp, because the flow's abc hangs on a long TMPDIR when TERM is unset, as in CI
 export TMPDIR=/tmp
 export NUM_CORES=${NUM_CORES:-$(nproc)}
 

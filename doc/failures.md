@@ -71,8 +71,94 @@ the zero in place. tt then gave 12.0 % at 3.0 V and 18.8 % at 5.5 V, and the CI 
 
 ## Bridge locked in State 1 at ss_cold
 
-In the CI run at ss_cold, the bridge went to State 1 as soon as the 0.4 W input was applied in
-`dc_load` and stayed there (1.34 W), and `tone_400mw` and `tone_50mw` at PVDD 5.5 V did the same.
-`tone_50mw` at PVDD 3.0 V works at ss_cold. In `supply_loss` the bridge was locked before VDDA
-dropped, and it stayed locked with VDDA gone. The level shifter alone switches in both directions
-at ss_cold (`bench/blocks/level_shifter_delay.sp`). The cause has not been found yet.
+In the first CI run at ss_cold the bridge went to State 1 as soon as the 0.4 W input was applied
+in `dc_load` and stayed there (1.34 W), and `tone_400mw` and `tone_50mw` at PVDD 5.5 V did the
+same. Each shifter's reset NMOS had its gate on VDD and its source on IN, so the latch's set node
+was pulled down through IN into the `and2_1` output of `mod_logic` (166 uA steady). The reset
+device kept only 1.24 V of gate drive and lost to the latch PMOS, so UP_P stayed at PVDD. The old
+block bench drove one shifter from an ideal source and passed. The set and reset NMOS now both
+have their sources on PGND, the reset is driven by an inverter of IN inside the shifter, and no
+latch current reaches IN. `bench/blocks/shifter_chain.sp` drives all four shifters from the real
+`mod_logic` into both legs. With the old shifter it reads 5.0 V and 5.5 V at the output of a
+shifter whose input is low (ss_cold, PVDD 5.0 and 5.5 V), and with the new one at most 0.107 V at
+every corner.
+
+## Shifter chain bench ran for ten minutes
+
+The first chain bench toggled State 1 sixty times through both legs during the VDD sag, with a
+0.2 ns step cap, and ran past ten minutes at tt. State 1 is now held during the sag and the
+detector clears the latch, so the VDD at which set_b rises is the flip limit. A 2 ns maximum step
+without `trtol=1` stepped over the shifter edges and gave negative delays, so the chain bench uses
+`trtol=1`, checked against a 0.5 ns step.
+
+## Minimum-width filter spread over corners
+
+The filter's delay line is four full-swing stages, each a kit `inv_4` into a res_high_po and a MIM
+capacitor. Plain inverter and MIM stages spread 2.9 times over the corners, and the resistor cuts
+that to 2.2 times. Three sizes were tried (inv_2 with 74 kohm and 3 um MIM, inv_4 with 2.6 um MIM,
+inv_4 with 74 kohm and 2.4 um MIM). Only the third passes a 9 ns pulse at ss_cold (9.04 ns out), and
+it still drops a 5 ns pulse everywhere but at ff_cold and tt with low passives. Dropping every
+pulse under 4 ns at the fastest corner and passing 5 ns at the slowest needs a spread under
+1.25 times, and the passives alone spread 1.65 times. The 5 ns row stays open.
+
+## First integrator clamp pulled the summing nodes down
+
+The first swing clamp of `integ1` was an NMOS from each summing node to its own output. The
+amplifier holds the two summing nodes equal, so nothing carried current on the free side, and in
+clipping both summing nodes followed the low output down to 0.72 V (0.13 to 0.18 V in `integ2`
+with the same clamp). Each clamp is now a PMOS between the two summing nodes, gated by one output,
+so the clamped current crosses from one node to the other and their common mode stays put.
+
+## Clamp conducted in use at ff, 125 C
+
+With low-Vt PMOS clamps, the drawn `integ1` read 10.8 dB instead of 12.0 dB of feedback gain at
+ff, 1.98 V, 125 C (`bench/blocks/integ1_core.sp`). The bridge's mid level lifts the summing nodes
+about 0.3 V above the outputs, so at a fast, hot corner the low-Vt devices conducted, and with the
+amplifier's gain down to 55 dB there, they loaded the integrator. The clamps are now standard-Vt
+PMOS. The gain is 12.00 dB at ff, 125 C, and in clipping the summing nodes stay between 0.96 and
+1.33 V except at ss_cold and PVDD 3.0 V, where one falls to 0.80 V (`bench/blocks/integ2_step.sp`).
+That case is listed.
+
+## Carrier feed-forward amplifier without headroom
+
+The PVDD feed-forward of the carrier compares PVDD/10 with the voltage across a res_high_po unit.
+Its first PMOS input pair (1 um by 4 um) left its tail node at 1.56 V at ss_cold, and the slope
+current collapsed. The pair is now 4 um by 2 um.
+
+## Bias amplifier margin read 37 deg in the loop bench
+
+With the bias block feeding the loop bench, the bias amplifier's phase margin read 37 deg and the
+common-mode margins 31 deg. The bench's 50 kohm output loads of the amplifiers under test were tied
+to VCM, so they loaded the bias string's tap, and the common-mode ratio was taken against the
+injected voltage instead of the reference pin. The loads now return to the bench's own 0.9 V input
+and the ratio is taken against VCM. The margins are 80 deg (bias) and 62 deg (common mode) at tt.
+The combination of the injections and the margin arithmetic moved into `tools/loopgain.py`, which
+has known-answer tests.
+
+## PVCM moved 80 mV at 20 mA
+
+`pvcm_buffer` moved PVCM by -80 mV while sourcing 20 mA at ss_hot, PVDD 3.0 V, against its 20 mV
+budget. Attempt 1 raised the first stage's gain resistor from 1 to 3 Mohm (-39.5 mV, margin 82
+deg). Attempt 2 raised it to 8 Mohm (-28.4 mV, margin 69 deg), which is kept. Attempt 3 also widened
+the output PMOS by half (-22.8 mV), but the loop margin fell to 28 deg at ss_hot, PVDD 5.5 V, and
+it was undone. The row `pvcm_source` stays open at tt and ss_hot, PVDD 3.0 V.
+
+## Rate-controlled gate driver cost more to simulate
+
+A gate driver with a weak turn-on device and a gate-sensed boost brought the peak OUT slope from
+9.5 to 3.3 V/ns at tt, PVDD 5.0 V, but its bridge cost 1.16 to 1.24 times more CPU per simulated
+microsecond than the first cut (`bench/blocks/bridge_tone.sp`, side by side at tt), and its dead
+time at PVDD 3.0 V grew to 6.5 ns at ss_hot. Three attempts were made. Slower turn-on devices
+raised the iterations per 10 us from 16350 to 17106. A regenerative pull-down on each enable node
+gave 17204. The final weak turn-on and boost cost 1.2 times the first cut. Removing parts of the
+bridge in copies showed that the cost follows the number of switching events (about 40 time points
+each), not the stiff nodes: the shifters and PVCM buffer alone take 30 % of the first cut's time
+points. The first-cut gate driver is kept, and the OUT edge rate and the CPU ratio are listed.
+
+## Replica blind to the drawn bank's fringe
+
+With the drawn `integ1` in `tc_search`, the integrator's time constant came out 7 % long at every
+corner (30 % error against the new `integ2`), because Magic extracts about 6.7 % more capacitance
+per drawn unit than the bare MIM, and the replica's schematic bank did not have it. Banks that are
+not drawn yet now use a unit of 16.18 um as an estimate of the drawn unit with its fringe, and the
+error after the search is at most 3.6 %.
