@@ -14,7 +14,7 @@ vaudio_n audio_n 0 pwl(0 {audio_common-small_input} {overdrive_time} {audio_comm
 
 * The maximum step is set by the convergence run (bench/converge.py).
 .param max_step = 5n
-.tran {max_step} 34u 0 {max_step} uic
+.tran {max_step} 40u 0 {max_step} uic
 .control
 save v(outp) v(outn) v(hold) v(xdut.xinteg1.sp) v(xdut.xinteg1.sn) v(xdut.xinteg2.sp) v(xdut.xinteg2.sn)
 run

@@ -10,7 +10,7 @@ from waveforms import WaveformError
 STEP = 10e-9
 OVERDRIVE = 19e-6
 RELEASE = 24e-6
-STOP = 34e-6
+STOP = 40e-6
 HOLD_FALL = 13.5e-6
 
 

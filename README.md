@@ -13,52 +13,43 @@ in every state, the differential step halves, and an idle channel rests shorted.
  INP,INN --Rin--+                            +-- err - tri -> comparator -> C1  --+
                 |-> integ1 -> integ2 -> err -|                                    |-> mod_logic --H,L--> level_shifter x4
  OUTP,OUTN -Rfb-+                            +-- err + tri -> comparator -> C2N --+              HOLD      |
- CLK, VREF --> carrier (tri) ----------------+                                         gate_driver x2 -> power_stage x2 -> OUTP,OUTN
+ CLK, VREF, PVDD --> carrier (tri) ----------+                                         gate_driver x2 -> power_stage x2 -> OUTP,OUTN
  VREF -> bias (VCM, bias currents) -> every VDDA block       pvcm_buffer (PVDD/2) -> PVCM, 1 uF off chip ---^
  CLK, RST_N -> tc_search (RTL) -> TC_CHARGE, TC_RESET -> tc_replica -> TC_CMP;  TRIM[3:0] -> banks of integ1, integ2, carrier, tc_replica
 ```
 
+The loop filter output err is compared with the triangle and with its inverse. Above both the
+bridge is in State 1 (OUTP high, OUTN low), below both in State 2, and between them in State 3,
+where both outputs sit on PVCM. The carrier's peak follows PVDD/10, so the modulator gain is 10 at
+every PVDD and the loop is designed once. At start-up `tc_search` trims the capacitor banks of both
+integrators, the carrier and the replica to the clock period.
+
+## Ports
+
+| Port | Direction | Domain | Function |
+|---|---|---|---|
+| INP, INN | input | VDDA | audio input, common mode 0.9 V, full scale 1.0 V differential peak |
+| OUTP, OUTN | output | PVDD | bridge outputs to the speaker |
+| PVCM | inout | PVDD | mid-rail, 1 uF to PGND off chip |
+| PVDD, PGND | supply | 3.0 to 5.5 V | bridge, gate drivers, level-shifter outputs, PVCM buffer, carrier feed-forward |
+| VDDA | supply | 1.62 to 1.98 V | loop filter, carrier, comparators, bias, replica |
+| VDD, VSS | supply | 1.62 to 1.98 V | logic and level-shifter inputs; VSS is also the analog ground |
+| VREF | input | 1.2 V | reference, 1 kohm source impedance |
+| CLK | input | VDD | 1 MHz clock, duty 45 to 55 % |
+| RST_N | input | VDD | held low until the supplies and PVCM have settled; its release starts the search |
+| DONE, TRIM[3:0] | output | VDD | search finished, and the code found |
+
+The analog top `ketlev` (`ip/ketlev.spice`) and the search logic `tc_search` meet at HOLD,
+T0 to T3, TC_CHARGE, TC_RESET and TC_CMP.
+
 ## Results
 
-The figures below come from the CI run of commit 7b5c730 on 2026-12-19 (`.ci/run` in a clean
-clone, 8 cores), which has the same circuits and benches as this commit. Every figure is from the
-transistor schematics with estimated wire loads. No block is drawn yet, and the real-number model
-is not built yet, so the model rows are open. Rows that are not met are listed with their reasons
-in `signoff/pending`.
-
-| Row | Limit | tt | Other corners | Status |
-|---|---|---|---|---|
-| Quiescent current, all supplies, zero input | at most 3 mA | 1.17 mA | tt only | met |
-| Efficiency at 0.4 W, PVDD 5.0 V | at least 75 % | 87.4 % | 85.1 % (ss_hot), 89.7 % (ff_cold) | met, but ss_cold (92.9 %) ran at 1.34 W |
-| Load power of the efficiency run | 0.35 to 0.45 W | 0.405 W | 0.404 to 0.405 W, ss_cold 1.34 W | missed at ss_cold |
-| Gain at 20 kHz and 50 mW, PVDD 3.0 and 5.5 V | 11.5 to 12.5 dB | 12.32, 12.16 dB | 12.15 to 12.33 dB, ss_cold 5.5 V -59.9 dB | missed at ss_cold, 5.5 V |
-| Output common mode per period, 0.4 W | at most 100 mV | 7.3 mV | at most 10.6 mV | met |
-| Time constant after the search | at most 8 % | 1.0 % | at most 3.4 % (ss_hot) | met |
-| Time constant, 30 mismatch samples | at most 8 % | 1.65 % worst | tt only | met |
-| Load power at 20 kHz, 0.4 W input (main_typ) | 0.35 to 0.45 W | 0.397 W | tt only | met |
-| Load power at 20 kHz, 0.4 W input (main) | 0.35 to 0.45 W | 0.397 W | 0.396 W, ss_cold 1.18 W | missed at ss_cold |
-| Small-step overshoot, PVDD 3.0 and 5.5 V | at most 25 % | 12.0, 18.8 % | at most 24.3 %, ss_hot 5.5 V 42.0 % | missed at ss_hot, 5.5 V |
-| Differential phase margin, worst OTA use | at least 60 deg | 75.5 deg | 65.8 deg (ss_cold) | met |
-| Common-mode phase margin, worst OTA use | at least 45 deg | 63.5 deg | 57.3 deg (ff_cold) | met |
-| PVCM buffer phase margin, PVDD 3.0 and 5.5 V | at least 45 deg | 88.8 deg | 88.6 deg | met |
-| Start-up to settled PVCM and common modes | at most 500 us | 39.3 us | 44.5 us (ss_cold) | met |
-| Search logic testbench failures | 0 | 0 | | met |
-| Unknown outputs after reset (Icarus) | 0 | 0 | | met |
-| Setup and hold slack, slow and fast, 5 % derate | at least 0 ns | 298.08, 0.16 ns | | met |
-| Routing and DRC violations of the search logic | 0 | 0 | | met |
-| Differential output, VDD late, VDDA lost, VDD dropped | at most 50 mV | 0.0, 2.2, 5.8 mV | at most 10.5 mV, ss_cold VDDA lost 4656 mV | missed at ss_cold |
-| Bridge edges in 10 us at zero input | 0 | 0 | 0 | met |
-| Triangle centre at CLK duty 45 and 55 % | within 20 mV | -0.19, 0.29 mV | within 1.7 mV | met |
-| Output power at 1 % THD+N, THD+N at 0.1 W, model agreement | | | | not built |
-| Quiescent current, stretch | at most 1.5 mA | 1.17 mA | tt only | met |
-| Output offset before any trim, matched driver | reported | 0 mV | 0 mV | reported |
-
-At ss_cold the bridge locks in State 1 once it is driven hard at PVDD 5.0 and 5.5 V. The cause
-has not been found yet, and `doc/failures.md` says what is known.
+@@RESULTS@@
 
 ## Setting up
 
-You need the tools below on your PATH. Then two commands run the main job and the tests:
+You need the tools below on your PATH and the sky130A PDK under `$PDK_ROOT`. Then two commands
+run the main job and the tests:
 
 ```
 make typ
@@ -66,27 +57,34 @@ make test
 ```
 
 `make typ` runs the whole-driver benches at the typical corner. `make test` runs the measurement
-tests and then `signoff run signoff/ketlev.toml`, the project's sign-off. Only a last line of
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that failed is on the list in
-`signoff/pending`, which gives the reason for each.
+tests, draws and checks the first integrator, and then runs the project's sign-off, `signoff run`,
+on `signoff/core.toml` and `signoff/ketlev.toml`. Only a last line of `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that every item that failed is on the list in `signoff/pending`, which gives
+the reason for each.
 
 | Tool | Used for |
 |---|---|
-| `signoff` | sign-off of every row of the specification, at every corner |
+| `signoff` | sign-off of every row of the specification, at every corner, and of the drawn integrator |
 | ngspice 45 with XSPICE `d_cosim` | every bench |
 | Icarus Verilog (`iverilog`, `vvp`, `ivlng`) | the search logic, cosimulated and in its own testbench |
+| Magic, netgen, KLayout | drawing, DRC, LVS and extraction of the first integrator |
+| Yosys, OpenROAD and OpenROAD-flow-scripts (`$FLOW_HOME`) | the stock flow of the search logic |
 | Python 3 with NumPy and pytest | the measurements in `tools/` and their tests |
-| The sky130A PDK under `$PDK_ROOT` | device models and `sky130_fd_sc_hd` cells |
 
 `.ci/run` installs the Python packages from `requirements.txt` and runs `make test`.
 
 | Target | What it runs |
 |---|---|
-| `make typ` | `dc_load`, `tone_50mw`, `tone_400mw` and `supply_loss` at tt |
+| `make typ` | `dc_load`, `tone_50mw`, `tone_400mw`, `supply_loss` and `overload` at tt |
 | `make corners` | every bench at every corner that its rows name |
 | `make mc` | the 30 mismatch samples of `tc_search` |
-| `make test` | the pytest cases, then the whole sign-off |
-| `make core`, `make thd`, `make flow`, `make datasheet` | not built yet (see `signoff/pending`) |
+| `make test` | the pytest cases, the drawn integrator, then the whole sign-off |
+| `make layout` | draws `integ1` (`layout/core.sh`): Magic and KLayout DRC, netgen LVS, extraction |
+| `make core` | `make layout`, `signoff/core.toml`, then the whole-driver benches and `tc_search` at tt on the extracted integrator |
+| `make converge` | each whole-driver bench at tt with a four times smaller maximum step |
+| `make crossed` | each block's shortest bench at the crossed corners, outside CI |
+| `make flow` | the stock OpenROAD flow of the search logic |
+| `make thd`, `make datasheet` | not built yet (see `signoff/pending`) |
 
 ## Layout of the repository
 
@@ -94,11 +92,13 @@ tests and then `signoff run signoff/ketlev.toml`, the project's sign-off. Only a
 |---|---|
 | `ip/` | one SPICE subcircuit per block, and the analog top `ketlev` |
 | `rtl/` | the time-constant search, `tc_search.sv` |
-| `bench/` | the benches, their fixture (`fixture.spice`, `harness.spice`), block benches in `bench/blocks/`, the cosimulation wrapper and the logic testbench |
+| `layout/` | the Magic script that draws `integ1`, its DRC, extraction and LVS scripts, and `core.sh` |
+| `bench/` | the whole-driver benches, their fixture (`fixture.spice`, `harness.spice`), block benches in `bench/blocks/`, the cosimulation wrapper, the logic testbench, the convergence script and the crossed-corner configuration |
 | `tools/` | NumPy measurements that the benches run after each simulation |
-| `tests/` | pytest cases for `tools/`, with their inputs in `tests/cases/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review and the design failures |
+| `tests/` | pytest cases for `tools/`, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `flow/` | the OpenROAD flow configuration and script of the search logic |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `doc/` | the design review, the design failures, the crossed corners and the layout picture |
 
 ## Blocks
 
@@ -106,19 +106,25 @@ tests and then `signoff run signoff/ketlev.toml`, the project's sign-off. Only a
 |---|---|---|
 | `bias` | `ip/bias.spice` | VCM = 0.75 VREF and ten 10 uA currents of VREF/R |
 | `ota` | `ip/ota.spice` | fully differential two-stage Miller amplifier with continuous-time CMFB |
-| `cap_bank` | `ip/cap_bank.spice` | 16 fixed and 15 switched MIM units of 0.5 pF |
-| `integ1` | `ip/integ1.spice` | first integrator, Rin = 90.9 kohm, Rfb = 4 Rin, Rin C = 1 us at code 6 |
-| `integ2` | `ip/integ2.spice` | second integrator, R2 = 1.25 Rz, loop zero near 65 kHz |
-| `carrier` | `ip/carrier.spice` | 1 MHz triangle of 1.0 V peak-to-peak differential from switched VREF/R currents, with a DC servo that holds its centre |
+| `cap_bank` | `ip/cap_bank.spice` | 16 fixed and 15 switched MIM units |
+| `integ1` | `ip/integ1.spice` | first integrator, Rin = 90.9 kohm, Rfb = 4 Rin, Rin C = 1 us after the search, summing-node clamps; drawn in `layout/integ1.tcl` |
+| `integ2` | `ip/integ2.spice` | second integrator, R2 = 190 kohm, Rz = 0.8 R2, loop zero near 95 kHz, summing-node clamps |
+| `carrier` | `ip/carrier.spice` | 1 MHz triangle of PVDD/10 peak from slope currents set by PVDD, with a DC servo that holds its centre |
 | `comparator` | `ip/comparator.spice` | resistive err and triangle sum, then a continuous-time comparator |
-| `mod_logic` | `ip/mod_logic.spice` | state decode and minimum-width filters, in kit cells |
-| `level_shifter` | `ip/level_shifter.spice` | 1.8 V to PVDD latch with a VDD-absent detector |
+| `mod_logic` | `ip/mod_logic.spice` | state decode and minimum-width filters (majority of the state, its delayed copy and the output), in kit cells |
+| `level_shifter` | `ip/level_shifter.spice` | 1.8 V to PVDD latch set and reset from PGND, with a VDD-absent detector |
 | `gate_driver` | `ip/gate_driver.spice` | break-before-make drive of one leg |
-| `power_stage` | `ip/power_stage.spice` | P, N and the common-mode pair A and B of one leg |
+| `power_stage` | `ip/power_stage.spice` | P, N and the common-mode pair A and B of one leg, with metal estimates |
 | `pvcm_buffer` | `ip/pvcm_buffer.spice` | PVDD/2 divider and class-AB buffer for PVCM |
 | `tc_replica` | `ip/tc_replica.spice` | replica RC, its charge and reset switches and threshold |
 | `tc_comparator` | `ip/tc_comparator.spice` | auto-zeroed preamplifier and clocked latch |
 | `tc_search` | `rtl/tc_search.sv` | four-step successive-approximation search of the banks' code |
+
+The first integrator is drawn (`doc/integ1_layout.png`, made by `layout/snapshot.py` from the GDS
+that `layout/core.sh` writes). It is 408.5 um by 262.9 um. Every bench of `signoff/ketlev.toml`
+that contains `integ1`, the whole-driver benches and `tc_search` among them, simulates its
+capacitance-only extraction. The other banks take a unit of 16.18 um in place of 15.66 um, an
+estimate of the fringe and wiring capacitance that the extraction adds to each drawn unit.
 
 ## Search timing
 
@@ -129,24 +135,25 @@ after the strobe, while the replica is still shorted. DONE rises one period afte
 ends, and HOLD falls one period after DONE. With RST_N released at 1 us and the clock rising at
 0.5 us plus whole microseconds, HOLD falls at 13.5 us.
 
+## How the whole-driver benches start
+
+No whole-driver bench solves an operating point of the whole driver. Each transient starts with
+`uic` from a defined state: PVDD and its decoupling capacitor and PVCM's 1 uF capacitor are preset
+(the bridge supply came up first), the bridge gates are preset to State 3, and VDD and VDDA ramp
+from zero in 0.2 us while RST_N is low. The clock is held at mid-rail during the ramp and starts a
+quarter period early, so the carrier starts centred. The level shifters' VDD-absent detectors hold
+both legs at mid until VDD is up. Supplies, outputs and PVCM reach the die through an estimated
+80 mohm of bond wire each.
+
+The search logic is cosimulated through XSPICE, and ngspice then lowers its truncation tolerance
+`trtol` from 7 to 1 for the whole circuit. The sign-off sets `xtrtol=7` to keep the default, and
+every whole-driver bench caps the step at 5 ns instead. With `trtol=1` and a 20 ns cap, the same
+10 us of switching took 12505 time points and 381 s, and with `xtrtol=7` and a 5 ns cap 7034 time
+points and 204 s. `tc_search` with `xtrtol=7` found the same codes as with `trtol=1` at every
+corner only once its step was capped at 5 ns, so it is capped there too.
+
+@@CONVERGENCE@@
+
 ## CPU time
 
-Each whole-driver run is one ngspice thread. The table gives the wall-clock time of each run at
-tt in the CI run of commit 7b5c730, where eight runs shared the eight cores, so the CPU time is
-about the same. Two runs are over the 8 CPU minutes that one whole-driver bench should stay under,
-and this is on the pending list.
-
-| Bench | Simulated | Run time at tt |
-|---|---|---|
-| `dc_load` | 46 us | 272 s |
-| `tone_50mw` (PVDD 3.0, 5.5 V) | 77 us | 662 s, 730 s |
-| `tone_400mw` | 69 us | 662 s |
-| `supply_loss` | 66 us | 188 s |
-| `tc_search` | 18.5 us | 6 s |
-| `carrier_wave` | 171.5 us, carrier alone | 53 s |
-| `startup` | 200 us, reduced circuit | 10 s |
-| `ota_loop`, `pvcm_loop` | AC | 1 s each |
-| `flow` | stock OpenROAD flow | 95 s |
-
-In that run the spec check took 2583 s. Its three `dc_load` mismatch samples were stopped after
-about 30 CPU minutes each, and they are now reported rows, so a full CI run takes longer.
+@@CPU@@
