@@ -11,27 +11,12 @@ import waveforms
 
 def read(path, needed):
     """Read an AC wrdata file (wr_singlescale and wr_vecnames set) into {name: complex array}."""
-    try:
-        with open(path, errors="replace") as stream:
-            header = stream.readline().split()
-            rows = [line.split() for line in stream if line.strip()]
-    except OSError as error:
-        raise waveforms.WaveformError(f"{path}: {error.strerror}") from None
-    if not header or header[0] != "frequency" or len(header) % 2 == 0:
+    header, data = waveforms.read_table(path, "frequency")
+    if len(header) % 2 == 0:
         raise waveforms.WaveformError(f"{path}: no header of 'frequency' and pairs of columns")
     names = header[1::2]
     if names != header[2::2]:
         raise waveforms.WaveformError(f"{path}: a vector does not have a real and an imaginary column")
-    if not rows:
-        raise waveforms.WaveformError(f"{path}: no samples")
-    if any(len(row) != len(header) for row in rows):
-        raise waveforms.WaveformError(f"{path}: a line does not have {len(header)} columns")
-    try:
-        data = np.array(rows, dtype=float)
-    except ValueError:
-        raise waveforms.WaveformError(f"{path}: a value is not a number") from None
-    if not np.all(np.isfinite(data)):
-        raise waveforms.WaveformError(f"{path}: a value is not finite")
     frequency = data[:, 0]
     if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
         raise waveforms.WaveformError(f"{path}: the frequencies do not rise")

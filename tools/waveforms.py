@@ -9,16 +9,16 @@ class WaveformError(Exception):
     """A waveform file that is missing, empty, garbled or too short for what is asked of it."""
 
 
-def read(path, needed):
-    """Read a wrdata file (wr_singlescale and wr_vecnames set) into {name: array}, time under 'time'."""
+def read_table(path, first):
+    """The header and the numbers of a wrdata file whose header starts with the column first."""
     try:
         with open(path, errors="replace") as stream:
             header = stream.readline().split()
             rows = [line.split() for line in stream if line.strip()]
     except OSError as error:
         raise WaveformError(f"{path}: {error.strerror}") from None
-    if not header or header[0] != "time":
-        raise WaveformError(f"{path}: no header line starting with 'time'")
+    if not header or header[0] != first:
+        raise WaveformError(f"{path}: no header line starting with '{first}'")
     if not rows:
         raise WaveformError(f"{path}: no samples")
     if any(len(row) != len(header) for row in rows):
@@ -29,6 +29,12 @@ def read(path, needed):
         raise WaveformError(f"{path}: a value is not a number") from None
     if not np.all(np.isfinite(data)):
         raise WaveformError(f"{path}: a value is not finite")
+    return header, data
+
+
+def read(path, needed):
+    """Read a wrdata file (wr_singlescale and wr_vecnames set) into {name: array}, time under 'time'."""
+    header, data = read_table(path, "time")
     columns = {name.lower(): data[:, index] for index, name in enumerate(header)}
     missing = [name for name in needed if name.lower() not in columns]
     if missing:
