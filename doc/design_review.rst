@@ -35,8 +35,8 @@ The column "Covered" says whether the named bench or test runs in CI today.
        gave L = 1 after the search, so 5 V DC stayed across the speaker.
      - The second comparator's output is inverted (C2N). H = C1 and not C2N, L = C2N and not C1,
        so both low or both high decode to State 3. Comparator outputs rest low when unpowered.
-     - ``supply_loss`` (vdda_loss_mv under 50 mV), every corner. Runs in CI. Missed at ss_cold,
-       where the bridge was already locked in State 1 (see the pending list).
+     - ``supply_loss`` (vdda_loss_mv under 50 mV, with supply_running showing that the bridge ran
+       first), every corner. Runs in CI.
    * - R3
      - high
      - A loop zero at a third of the top crossover left the lowest crossover at 1.3 times the zero,
@@ -91,8 +91,9 @@ The column "Covered" says whether the named bench or test runs in CI today.
      - medium
      - A dual-difference comparator decides at 0.4 to 0.5 W with both input pairs saturated, so
        mismatch sets the edge.
-     - Each comparator first sums err and the triangle in a matched res_high_po network (the
-       Zhang paper, Section IV-B), then compares one differential signal.
+     - Each comparator first sums err and the triangle in a matched res_high_po network (as in
+       "A High-Linearity and Low-EMI Multilevel Class-D Amplifier", Section IV-B), then compares
+       one differential signal.
      - ``tone_400mw`` (load_w, cm_error_mv) at every corner. Runs in CI. ``agreement`` waits for
        the model.
    * - R11
@@ -118,8 +119,8 @@ The column "Covered" says whether the named bench or test runs in CI today.
        idle current misses the switching that a real offset causes.
      - ``dc_load`` also runs at tt in three fixed-seed mismatch samples of the whole driver, and
        reports the worst offset and idle current.
-     - ``dc_load`` rows iq_mismatch and offset_mismatch, both reported. The samples run in CI, but
-       their operating point does not converge yet (see the pending list).
+     - ``dc_load`` rows iq_mismatch (at most 3 mA) and offset_mismatch (reported), in CI. The
+       samples now start without an operating point and run to the end (see D9).
 
 Review of the first cut
 -----------------------
@@ -148,7 +149,8 @@ whether it runs in CI.
        of IN inside the shifter, so no latch current reaches IN.
      - ``shifter_chain`` (all four shifters from the real ``mod_logic`` into both legs, rows
        shifter_lock, shifter_delay, shifter_static), every corner and PVDD. Runs in CI. The planted
-       fault @@FAULT@@ puts the old reset back.
+       fault ``shifter_reset_into_input`` puts the old reset back and is caught by
+       vdd_detector_margin.
    * - D2
      - high
      - The step overshoot had not converged in time step: 60.5 % with 20 ns steps against 17.4 % with
@@ -205,14 +207,15 @@ whether it runs in CI.
        and VDDA ramped from zero, bridge gates preset to State 3), with no operating point.
        ``iq_mismatch`` gates at 3 mA again.
      - ``dc_load`` in three mismatch samples at tt (iq_mismatch, offset_mismatch). Runs in CI.
-       @@D9@@
+       All three samples ran to the end. Two miss 3 mA (see the pending list).
    * - D10
      - high
      - A whole-driver run cost 8.6 s per simulated microsecond, and CI took 75 minutes or more.
      - Runs start without an operating point, save only what they measure, and the bench budgets
        were set again. A rate-controlled gate driver was tried and cost more (see
        ``doc/failures.md``).
-     - The README's CPU table and the side-by-side ``tone_400mw`` run. @@D10@@
+     - The README's CPU table. Not met: the CPU budget and the 2.5-fold cut are on the pending
+       list.
    * - D11
      - low
      - PVCM moved -80 mV sourcing 20 mA at ss_hot, PVDD 3.0 V.
@@ -245,7 +248,7 @@ whether it runs in CI.
      - The CPU table assumed a speed-up nobody had measured.
      - Budgets set again from a 10 us run of the driver; the model will run beside the transistors
        in ``tone_400mw``; ``supply_loss`` ends soon after the bridge reaches mid.
-     - The README's CPU table. @@P3@@
+     - The README's CPU table. The sign-off is still over its 150 CPU minutes (pending list).
    * - P4
      - medium
      - An RC delay only partly charges on a short pulse, so the majority filter would still shorten

@@ -3,11 +3,8 @@
 .subckt carrier CLK TRIP TRIN VCM IB1 IB2 IB3 T0 T1 T2 T3 PVDD VDDA VDD VSS
 
 * slow clock
-* The steering pair compares CLKSLOW with CLKREF. CLKSLOW is a quarter of CLK
-* plus half of VDD and CLKREF is 0.625 of VDD, so a clock held at mid-rail
-* splits the sink evenly and the carrier starts centred. The high common
-* level keeps STEER above 0.25 V at ss, -40 C, and the 20 ns edges of
-* CLKSLOW move the current slowly enough for the integrator to follow.
+* CLKSLOW is (CLK + 2 VDD)/4 against CLKREF at 0.625 VDD, so a clock held at mid-rail splits the
+* sink evenly and its 20 ns edges move the current slowly enough for the integrator to follow.
 XRCK CLK CLKSLOW VSS sky130_fd_pr__res_high_po w=0.35 l=800 ; 800 kohm
 XRCH VDD CLKSLOW VSS sky130_fd_pr__res_high_po w=0.35 l=400 ; 400 kohm
 XRCL CLKSLOW VSS VSS sky130_fd_pr__res_high_po w=0.35 l=800 ; 800 kohm
@@ -17,9 +14,7 @@ XRH2 CLKREF VSS VSS sky130_fd_pr__res_high_po w=0.35 l=800
 XCH CLKREF VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; holds CLKREF against the pair's gate charge
 
 * supply divider
-* Ten equal units give PVDD/10 (0.30 to 0.55 V), 1.5 uA from PVDD at 5.5 V. The cap puts a
-* pole near 200 kHz, which keeps the bridge's 2 MHz edges off the slope while audio-band
-* PVDD ripple is still tracked.
+* The cap's 200 kHz pole keeps the bridge's 2 MHz edges off the slope but tracks audio-band ripple.
 XDV1 PVDD DV1 VSS sky130_fd_pr__res_high_po w=0.35 l=361.6 ; 364 kohm units
 XDV2 DV1 DV2 VSS sky130_fd_pr__res_high_po w=0.35 l=361.6
 XDV3 DV2 DV3 VSS sky130_fd_pr__res_high_po w=0.35 l=361.6
@@ -38,14 +33,12 @@ XNC TB IB2 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=1
 XPB TB TB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
 XPT FS TB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 5 uA tail
 
-* feed-forward amplifier
-* A PMOS pair, because FFIN sits between 0.30 and 0.55 V. XFB senses the copy current on XRV,
-* and the loop sets PBIAS so that this current is FFIN/XRV. The copy stage gains only about 3
-* (gm*XRV of XPR), so 10 pF at FO sets the dominant pole.
+* feed-forward amplifier, pair XFA and XFB and mirror XNLA and XNLB matched
+* A PMOS pair takes FFIN at 0.30 to 0.55 V, and 10 pF at FO sets the dominant pole.
 XFA FA FFIN FS VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; low Vsg leaves the tail room at ss, -40 C
-XFB FO FFS FS VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matched to XFA
+XFB FO FFS FS VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNLA FA FA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNLB FO FA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matched to XNLA
+XNLB FO FA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCFO FO VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70 ; 10 pF
 XNG PBIAS FO VSS VSS sky130_fd_pr__nfet_01v8 w=4.4 l=2 ad=1.28 as=1.28 pd=9.38 ps=9.38 ; 5.5 uA at the current density of XNLA
 
@@ -77,11 +70,8 @@ XBP SP TRIN T0 T1 T2 T3 VDD VSS cap_bank unit=16.18
 XBN SN TRIP T0 T1 T2 T3 VDD VSS cap_bank unit=16.18
 
 * centring servo
-* A second integrator drives the triangle mean to zero, so the CLK duty
-* cannot move it. Its outputs also give the summing nodes their DC level
-* through the injection resistors. The resistor in series with each servo
-* cap adds the zero that keeps the loop stable, and the input T-sections
-* cut the 1 MHz ripple that the servo passes on.
+* A second integrator holds the triangle's mean at zero whatever the CLK duty, and also sets the
+* summing nodes' DC level through the injection resistors.
 XRSP1 TRIP SFP VSS sky130_fd_pr__res_high_po w=0.35 l=497 ; 500 kohm, two in series per side
 XRSP2 SFP SSP VSS sky130_fd_pr__res_high_po w=0.35 l=497
 XRSN1 TRIN SFN VSS sky130_fd_pr__res_high_po w=0.35 l=497

@@ -10,11 +10,9 @@ XNidle_p1 idle_1 UP PVDD PVDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=
 XNidle_p2 idle DN idle_1 PVDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * delay each turn-on
-* Each NAND pulls its enable low through a poly resistor into a MIM cap, about half of the
-* 2 to 4 ns dead time, and releases it at once through the PMOS of its command input, so
-* turn-off is not delayed. The pull-up on each sensed gate sets where that input trips:
-* the weak ones let GC trip near 1.2 V, where A and B are already off, and the 6 um one on
-* GP holds its enable until GP is within about 1.2 V of PVDD, where P is off.
+* Each NAND's enable falls through a poly resistor into a MIM cap and rises at once, so only
+* turn-on is delayed. Its weak pull-ups trip on GC near 1.2 V, and its 6 um pull-up on GP near
+* PVDD - 1.2 V, where the switch being released is off.
 XNpn1 p_enable_b GC p_enable_b_1 PGND sky130_fd_pr__nfet_g5v0d10v5 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; well below the resistor
 XNpn2 p_enable_b_1 n_off p_enable_b_2 PGND sky130_fd_pr__nfet_g5v0d10v5 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XNpn3 p_enable_b_2 UP p_enable_b_foot PGND sky130_fd_pr__nfet_g5v0d10v5 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
@@ -66,9 +64,8 @@ XIc4n GC c_drive3 PGND PGND sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=2 m=20 ad
 XIc4p GC c_drive3 PVDD PVDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=2 m=40 ad=0 as=11.6 pd=0 ps=81.16 ; strong, GC leaves the 1.2 V trip point early at PVDD 3.0 V
 
 * model the GC drain junction
-* A hard turn-on of P couples OUT's edge through A's gate oxide and lifts GC up to about
-* 1 V above PVDD, so XIc4p's drain forward-biases. Its 464 um2 drain is modelled as
-* this PNP's emitter alone, as in power_stage.
+* OUT's edge lifts GC up to 1 V above PVDD through A's gate oxide, so XIc4p's 464 um2 drain is
+* modelled by this PNP's emitter alone, as in power_stage.
 XQc PGND PVDD GC sky130_fd_pr__pnp_05v5_W3p40L3p40 m=40
 
 .ends gate_driver

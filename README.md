@@ -147,13 +147,30 @@ both legs at mid until VDD is up. Supplies, outputs and PVCM reach the die throu
 
 The search logic is cosimulated through XSPICE, and ngspice then lowers its truncation tolerance
 `trtol` from 7 to 1 for the whole circuit. The sign-off sets `xtrtol=7` to keep the default, and
-every whole-driver bench caps the step at 5 ns instead. With `trtol=1` and a 20 ns cap, the same
-10 us of switching took 12505 time points and 381 s, and with `xtrtol=7` and a 5 ns cap 7034 time
-points and 204 s. `tc_search` with `xtrtol=7` found the same codes as with `trtol=1` at every
-corner only once its step was capped at 5 ns, so it is capped there too.
+every whole-driver bench caps the step at 5 ns instead (see CPU time below). `tc_search` with
+`xtrtol=7` found the same codes as with `trtol=1` at every corner only once its step was capped
+at 5 ns, so it is capped there too.
 
 @@CONVERGENCE@@
 
 ## CPU time
 
-@@CPU@@
+Each run is one ngspice thread. A whole-driver run costs about 40 time points per bridge edge, and
+its cost follows the number of edges and the size of the circuit. Measured on this machine at tt
+(ngspice's `rusage`, 24 us of `tone_400mw`, 10.5 us of it switching, runs of 2026-12-20 alone on
+a core each):
+
+| Circuit | Equations | Time points | CPU |
+|---|---|---|---|
+| extracted `integ1`, 5 ns step | 5500 | 6852 | 427 s |
+| schematic `integ1`, 5 ns step | 4569 | 6897 | 317 s |
+| extracted `integ1`, 20 ns step | 5500 | 2737 | 270 s |
+
+On an intermediate circuit that still had the first cut's shifters and filter and a schematic
+`integ1` (3365 equations), ngspice's `trtol=1` with XSPICE and a 20 ns step took 381 s for 23.5 us
+with a constant 0.4 W input, and `xtrtol=7` with a 5 ns step 204 s.
+The repaired shifters and filter, the carrier's feed-forward, the bond and metal estimates and the
+extracted integrator added 2100 equations and took back most of that gain, so the 2.5-fold cut of
+the plan is not reached, and the sign-off is over its 150 CPU minutes (both on the pending list).
+
+@@CPUTABLE@@

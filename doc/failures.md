@@ -162,3 +162,30 @@ corner (30 % error against the new `integ2`), because Magic extracts about 6.7 %
 per drawn unit than the bare MIM, and the replica's schematic bank did not have it. Banks that are
 not drawn yet now use a unit of 16.18 um as an estimate of the drawn unit with its fringe, and the
 error after the search is at most 3.6 %.
+
+## Whole-driver runs spent half their time at trtol = 1
+
+A 23.5 us run of the whole driver at tt with a constant 0.4 W input took 381 s, 63542 iterations
+and 12505 time points, 27 % of them rejected. The log showed that ngspice lowers `trtol` from 7 to
+1 for the whole circuit as soon as XSPICE devices are present, and the search logic is cosimulated
+through them. The sign-off now sets `xtrtol=7`. With the 20 ns step cap the same run then took
+158 s, but `tc_search` chose code 14 instead of 1 at ss_cold, because the replica latch's decision
+fell between long steps. With the step capped at 5 ns every code matched the `trtol=1` run, and
+the run took 204 s with 7034 time points, so every whole-driver bench and `tc_search` cap the step
+at 5 ns.
+
+## Loop filter winds up in overload
+
+In `overload` at tt the summing nodes stay between 1.05 and 1.24 V (integ1) and at 0.90 V (integ2)
+through a 6 dB overdrive, so the clamps hold. The output, however, stays clipped for about 3 us
+after the overdrive ends and then undershoots to -3.2 V before it settles near 9 us. The clamps
+limit the summing nodes but not the state that `integ2`'s output holds, so the loop filter winds
+up. The row `overload_recovery` (at most 5 us) stays open until the loop filter gets an anti-windup
+path.
+
+## Two bridge pulses after the start at tt
+
+In `dc_load` at tt the bridge fires two pulses of about 15 ns, at 21.3 and 22.3 us, 8 us after
+HOLD falls, and none after. ss_hot and ss_cold show none. The row `idle_edges` counts them. The
+pulses repeat at the clock period, which points at a slow settling of the carrier or of the loop
+filter after the start, but the cause has not been found yet.
