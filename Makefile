@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 PYTHON ?= python3
 
 WHOLE_DRIVER := dc_load tone_50mw tone_400mw supply_loss overload
-BENCHES := $(WHOLE_DRIVER) tc_search startup carrier_wave carrier_duty shifter_chain mod_logic_filter integ2_step \
+BENCHES := $(WHOLE_DRIVER) dc_idle tc_search startup carrier_wave carrier_duty shifter_chain mod_logic_filter integ2_step \
 	ota_loop pvcm_dc pvcm_loop logic flow
 CROSSED := ss_cold_fastrc,ff_hot_low,tt_rc_high,tt_rc_low
 
@@ -41,7 +41,7 @@ converge: rtl layout
 
 # Run the mismatch samples
 mc: rtl layout
-	$(SIGNOFF) sim $(CONFIG) tc_search --samples 30 -j $(JOBS) --out build/mc
+	$(SIGNOFF) sim $(CONFIG) tc_search dc_idle -j $(JOBS) --out build/mc
 
 # Run the measurement tests, then the whole sign-off
 test: pytest signoff

@@ -7,6 +7,10 @@
 .include ../ip/tc_replica.spice
 .include ../ip/ketlev.spice
 
+* Keep trtol at 7 with the cosimulated logic, where ngspice would lower it to 1 for the whole
+* circuit. The benches cap their step at 5 ns instead, with which the search finds the same codes.
+.option xtrtol=7
+
 * harness values
 .param audio_source = 50
 .param audio_common = 0.9

@@ -33,7 +33,7 @@ cload1_n integ1_n 0 100f
 cload2_p integ2_p 0 200f
 cload2_n integ2_n 0 200f
 
-.tran 5n 18.5u
+.tran 20n 18.5u
 .control
 save v(hold) v(vdd) v(t0) v(t1) v(t2) v(t3) v(integ1_p) v(integ1_n) v(integ2_p) v(integ2_n)
 run

@@ -147,3 +147,11 @@ def test_main_reports_a_bad_file(defect, defective, capsys):
 def test_main_reports_a_window_outside(idle, loaded, write_waveform, capsys):
     assert efficiency.main(arguments(write_waveform(dc_load()), idle, loaded)) == 1
     assert capsys.readouterr().out.startswith("Error: the waveform covers")
+
+
+def test_idle_alone_gives_the_idle_figures(write_waveform, capsys):
+    path = write_waveform(dc_load())
+    assert efficiency.main([str(path), "--idle", *map(str, IDLE)]) == 0
+    results = parse_results(capsys.readouterr().out)
+    assert list(results) == ["iq_ma", "offset_mv", "idle_edges"]
+    assert results["idle_edges"] == 8

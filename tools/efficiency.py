@@ -21,7 +21,7 @@ def supply_current(columns, supply, start, stop):
 
 
 def measure(columns, idle, loaded, resistance, settle=5e-6):
-    waveforms.hold_released(columns, min(idle[0], loaded[0]), settle)
+    waveforms.hold_released(columns, min(idle[0], loaded[0]) if loaded else idle[0], settle)
     time = columns["time"]
     output = columns["v(outp)"] - columns["v(outn)"]
     results = {}
@@ -34,6 +34,8 @@ def measure(columns, idle, loaded, resistance, settle=5e-6):
                                 for node in ("v(outp)", "v(outn)") for level in (0.25, 0.75))
 
     # Loaded window
+    if loaded is None:
+        return results
     current = columns["i(lspeaker)"]
     load = resistance * waveforms.mean(time, current * current, *loaded)
     supplied = sum(supply_power(columns, supply, *loaded) for supply in SUPPLIES)
@@ -49,7 +51,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("waveform")
     parser.add_argument("--idle", nargs=2, type=float, required=True, metavar=("START", "STOP"))
-    parser.add_argument("--loaded", nargs=2, type=float, required=True, metavar=("START", "STOP"))
+    parser.add_argument("--loaded", nargs=2, type=float, metavar=("START", "STOP"), help="leave out for idle figures alone")
     parser.add_argument("--resistance", type=float, default=16.0)
     args = parser.parse_args(argv)
     needed = ["time", "v(outp)", "v(outn)", "v(hold)", "i(lspeaker)"]

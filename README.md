@@ -44,7 +44,55 @@ T0 to T3, TC_CHARGE, TC_RESET and TC_CMP.
 
 ## Results
 
-@@RESULTS@@
+The figures below come from a fresh-clone run of `.ci/run` on commit 3c0e02b on 2026-12-20 (8
+cores, empty HOME), with the same circuits as this commit. Every bench that contains `integ1`
+simulates its extracted layout (capacitance only); the other blocks are schematics with estimated
+wire loads. The real-number model is not built yet, so the model rows are open. Rows that are not
+met are listed with their reasons in `signoff/pending`.
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
+|---|---|---|---|---|---|---|
+| Quiescent current, zero input | at most 3 mA | 1.54 mA | | | | met |
+| Efficiency at 0.4 W, PVDD 5.0 V | at least 75 % | 84.5 % | 82.5 % | 87.2 % | 87.5 % | met |
+| Load power of the efficiency run | 0.35 to 0.45 W | 0.392 W | 0.392 W | 0.391 W | 0.391 W | met |
+| Gain at 20 kHz and 50 mW, PVDD 3.0 and 5.5 V | 11.5 to 12.5 dB | 12.08, 12.06 dB | 12.09, 12.06 dB | 12.08, 12.04 dB | 12.08, 12.06 dB | met |
+| Output common mode per period, 0.4 W | at most 100 mV | 16.1 mV | 17.9 mV | 17.4 mV | 17.0 mV | met |
+| Time constant after the search (extracted `integ1`) | at most 8 % | 3.0 % | 3.6 % | 0.55 % | 3.4 % | met |
+| Time constant, 30 mismatch samples | at most 8 % | 2.0 to 3.5 % | | | | met |
+| Load power at 20 kHz, 0.4 W input (main_typ, main) | 0.35 to 0.45 W | 0.383 W | 0.384 W | 0.383 W | 0.383 W | met |
+| Small-step overshoot, PVDD 3.0 and 5.5 V | at most 25 % | 25.7, 39.5 % | 27.3, 48.7 % | 32.5, 39.7 % | 12.5, 25.0 % | missed at tt, ss_hot and ss_cold |
+| Differential phase margin, worst amplifier | at least 60 deg | 72.9 deg | 74.4 deg | 71.8 deg | 68.1 deg | met |
+| Common-mode phase margin, worst amplifier | at least 45 deg | 62.2 deg | 67.7 deg | 74.5 deg | 58.1 deg | met |
+| PVCM buffer phase margin, PVDD 3.0 and 5.5 V | at least 45 deg | 88.3, 77.3 deg | 88.7, 69.0 deg | 88.1, 81.0 deg | 88.2, 78.1 deg | met |
+| Start-up to settled PVCM and common modes | at most 500 us | 20.0 us | 22.5 us | 20.2 us | 18.5 us | met |
+| Search logic testbench failures, unknown outputs after reset | 0 | 0, 0 | | | | met |
+| Setup and hold slack, 5 % derate; routing violations | at least 0 ns; 0 | 298.08, 0.16 ns; 0 | | | | met |
+| Differential output, VDD late, VDDA lost, VDD sagged with a leg high | at most 50 mV | 0.0, 2.7, 21.2 mV | 0.0, 3.4, 13.4 mV | 0.0, 4.1, 3.6 mV | 0.0, 2.2, 34.5 mV | met |
+| Output before the supply faults, 0.3 V in; output with a leg held | 900 to 1500 mV; at least 2700 mV | 1195, 4537 mV | 1192, 4439 mV | 1189, 4592 mV | 1193, 4606 mV | met |
+| Bridge edges in 10 us at zero input, matched driver | 0 | 12 | 0 | 0 | 78 | missed at tt and ff_cold |
+| Quiescent current, three mismatch samples | at most 3 mA | 2.42, 1.76, 2.23 mA | | | | met |
+| Output offset before any trim, matched driver; three mismatch samples | reported | 0.03 mV; -5.1, -15.3, 5.5 mV | 0.0 mV | -0.01 mV | 7.5 mV | reported |
+| Recovery after a 6 dB overdrive | at most 5 us | 8.75 us | | | | missed |
+| Summing nodes in the overdrive | 0.85 to 1.35 V | 0.88 to 1.24 V | | | | met |
+| Level shifter output with its input low, PVDD 3.0 and 5.5 V | at most 0.5 V | 0.05, 0.11 V | 0.06, 0.11 V | 0.05, 0.10 V | 0.05, 0.10 V | met |
+| VDD detector margin, PVDD 3.0 and 5.5 V | at least 0 mV | 100, 193 mV | 100, 198 mV | 97, 190 mV | 102, 193 mV | met |
+| Filter output for a 3.5 ns pulse; width of 9 and 20 ns pulses | at most 0.5 V; within 1 ns | 1.1 mV; 9.22, 20.26 ns | 1.3 mV; 9.24, 20.45 ns | 0.9 mV; 9.04, 20.22 ns | 0.8 mV; 9.14, 20.14 ns | met |
+| Filter width of a 5 ns pulse | 4 to 6 ns | dropped | dropped | dropped | 5.01 ns | missed |
+| Carrier peak over PVDD/10 at code 6, PVDD 3.0 and 5.5 V | 0.65 to 1.45 | 0.97, 0.97 | 0.69, 0.68 | 0.76, 0.76 | 1.32, 1.32 | met |
+| Carrier centre at CLK duty 45 and 55 % | within 20 mV | -0.18, 0.26 mV | -0.89, 1.10 mV | -0.36, 0.49 mV | -0.08, 0.17 mV | met |
+| Summing nodes with the bridge held clipped (integ1, integ2) | 0.85 to 1.35 V | 1.18 to 1.24, 0.88 to 0.93 V | 1.15 to 1.24, 0.89 to 0.92 V | 1.10 to 1.33, 0.88 to 0.93 V | 1.18 to 1.25, 0.89 to 0.94 V | met |
+| PVCM while sourcing 20 mA, PVDD 3.0 and 5.5 V | within 20 mV | -22.6, -14.7 mV | -28.4, -19.0 mV | -18.5, -11.2 mV | -18.9, -11.8 mV | missed at PVDD 3.0, tt and ss_hot |
+| Output power at 1 % THD+N, THD+N at 0.1 W, model agreement | | | | | | not built |
+| Area of the drawn first integrator | reported | 107,372 um2 | | | | reported |
+
+The mismatch samples ran in `dc_load` in that run. They now run in `dc_idle`, which is the same
+circuit, seeds and zero-input window without the loaded part, to save CPU time. The overload rows
+now run at tt alone, and `tc_search` went back to ngspice's `trtol=1` with 20 ns steps, which gives
+the same codes at every corner.
+
+The drawn integrator passes `signoff/core.toml` (Magic and KLayout DRC with no error, netgen LVS
+match, feedback gain 12.02 to 12.03 dB on the extraction at tt, ss_cold and ff_cold), and its
+planted layout fault is caught by LVS.
 
 ## Setting up
 
@@ -77,7 +125,7 @@ the reason for each.
 |---|---|
 | `make typ` | `dc_load`, `tone_50mw`, `tone_400mw`, `supply_loss` and `overload` at tt |
 | `make corners` | every bench at every corner that its rows name |
-| `make mc` | the 30 mismatch samples of `tc_search` |
+| `make mc` | the 30 mismatch samples of `tc_search` and the three of `dc_idle` |
 | `make test` | the pytest cases, the drawn integrator, then the whole sign-off |
 | `make layout` | draws `integ1` (`layout/core.sh`): Magic and KLayout DRC, netgen LVS, extraction |
 | `make core` | `make layout`, `signoff/core.toml`, then the whole-driver benches and `tc_search` at tt on the extracted integrator |
@@ -146,10 +194,10 @@ both legs at mid until VDD is up. Supplies, outputs and PVCM reach the die throu
 80 mohm of bond wire each.
 
 The search logic is cosimulated through XSPICE, and ngspice then lowers its truncation tolerance
-`trtol` from 7 to 1 for the whole circuit. The sign-off sets `xtrtol=7` to keep the default, and
-every whole-driver bench caps the step at 5 ns instead (see CPU time below). `tc_search` with
-`xtrtol=7` found the same codes as with `trtol=1` at every corner only once its step was capped
-at 5 ns, so it is capped there too.
+`trtol` from 7 to 1 for the whole circuit. The whole-driver harness sets `xtrtol=7` to keep the
+default, and caps the step at 5 ns instead (see CPU time below). With `xtrtol=7` and a 20 ns step
+the search chose a wrong code at ss_cold, and with a 5 ns step it found the same codes as with
+`trtol=1` at every corner. `tc_search`, which has no bridge, keeps `trtol=1` and a 20 ns step.
 
 @@CONVERGENCE@@
 
@@ -173,4 +221,26 @@ The repaired shifters and filter, the carrier's feed-forward, the bond and metal
 extracted integrator added 2100 equations and took back most of that gain, so the 2.5-fold cut of
 the plan is not reached, and the sign-off is over its 150 CPU minutes (both on the pending list).
 
-@@CPUTABLE@@
+The table gives each bench's runs in the `.ci/run` of commit 3c0e02b named under Results, with
+the wall time of each run, which is its CPU time within a few percent because every run had a core
+of its own. The runs summed to 805 CPU minutes (`time` reported 804 minutes of user time), and
+`.ci/run` took 115.8 minutes of wall time on 8 cores, of which the sign-off of `signoff/core.toml`
+took 2.5 minutes and the planted faults 3.7 minutes. The changes made after that run (mismatch
+samples in `dc_idle`, overload at tt alone, `tc_search` back on 20 ns steps) take out roughly
+80 CPU minutes. The whole sign-off is far over its 150 CPU minutes and the tone runs are over a
+third of their time-outs (pending list).
+
+| Bench | Runs | CPU, min | Longest run, min |
+|---|---|---|---|
+| `tone_50mw` | 8 | 288.1 | 45.7 |
+| `tone_400mw` | 4 | 143.2 | 48.9 |
+| `dc_load` (4 corners and 3 mismatch samples) | 7 | 123.1 | 26.7 |
+| `supply_loss` | 4 | 85.0 | 27.1 |
+| `overload` | 4 | 68.2 | 23.1 |
+| `tc_search` (4 corners and 30 mismatch samples) | 34 | 41.3 | 1.5 |
+| `shifter_chain` | 12 | 24.6 | 2.2 |
+| `carrier_duty`, `carrier_wave` | 12 | 13.8 | 2.1 |
+| `startup` | 4 | 6.2 | 1.6 |
+| `mod_logic_filter`, `integ2_step` | 8 | 9.7 | 1.4 |
+| `ota_loop`, `pvcm_loop`, `pvcm_dc` | 20 | 1.8 | 0.3 |
+| Sum | 117 | 805 | |

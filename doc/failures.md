@@ -60,14 +60,18 @@ step. In mismatch samples the amplifier's offset adds to the 0.1 V step, and one
 read 9.3 % where its code was right. The bench now steps the input up and then down and takes tau
 from the difference of the two slopes, so the offset drops out.
 
-## Step overshoot over 25 % at PVDD 5.5 V
+## Step overshoot over 25 %
 
 With R2 equal to Rz, the small-step overshoot of the loop was 12.3 % at PVDD 3.0 V and 26.5 % at
-5.5 V at tt (`tone_50mw`). The switching ripple on err raises the modulator's small-signal gain,
-most at the top of the PVDD range, so the real crossover sits above the 443 kHz of the plain
-arithmetic. Attempt 1 raised R2 to 1.25 Rz, which moves the crossover down by a fifth and leaves
-the zero in place. tt then gave 12.0 % at 3.0 V and 18.8 % at 5.5 V, and the CI run gave at most
-24.3 % at every other point but 42.0 % at ss_hot and 5.5 V. That row stays open.
+5.5 V at tt (`tone_50mw`). Attempt 1 raised R2 to 1.25 Rz and gave 12.0 and 18.8 % at tt but 42.0 %
+at ss_hot and 5.5 V, on 20 ns steps that were later shown not to resolve the loop's pulses.
+Attempt 2 made the carrier's peak follow PVDD/10, so the modulator gain is 10 at every PVDD, and
+designed the loop once for it (crossover 288 to 319 kHz, 61 to 66 deg with 40 ns of delay in the
+AC estimate of `ota_loop`). On 5 ns steps the transistor loop still gives 25.7 and 39.5 % at tt,
+48.7 % at ss_hot and 5.5 V, and 12.5 and 25.0 % at ff_cold. The overshoot still grows with PVDD
+although the modulator gain no longer does, so a delay or a dead band that scales with PVDD (the
+dead times, the filter's dead band against the narrower pulses at high PVDD) is the next suspect.
+The row stays open.
 
 ## Bridge locked in State 1 at ss_cold
 
@@ -168,11 +172,12 @@ error after the search is at most 3.6 %.
 A 23.5 us run of the whole driver at tt with a constant 0.4 W input took 381 s, 63542 iterations
 and 12505 time points, 27 % of them rejected. The log showed that ngspice lowers `trtol` from 7 to
 1 for the whole circuit as soon as XSPICE devices are present, and the search logic is cosimulated
-through them. The sign-off now sets `xtrtol=7`. With the 20 ns step cap the same run then took
+through them. With `xtrtol=7`, which keeps trtol at 7, and the 20 ns step cap the same run took
 158 s, but `tc_search` chose code 14 instead of 1 at ss_cold, because the replica latch's decision
 fell between long steps. With the step capped at 5 ns every code matched the `trtol=1` run, and
-the run took 204 s with 7034 time points, so every whole-driver bench and `tc_search` cap the step
-at 5 ns.
+the run took 204 s with 7034 time points. The whole-driver harness now sets `xtrtol=7` and every
+whole-driver bench caps its step at 5 ns, while `tc_search`, which has no bridge, keeps `trtol=1`
+and 20 ns steps.
 
 ## Loop filter winds up in overload
 
@@ -183,9 +188,10 @@ limit the summing nodes but not the state that `integ2`'s output holds, so the l
 up. The row `overload_recovery` (at most 5 us) stays open until the loop filter gets an anti-windup
 path.
 
-## Two bridge pulses after the start at tt
+## Bridge edges at zero input
 
 In `dc_load` at tt the bridge fires two pulses of about 15 ns, at 21.3 and 22.3 us, 8 us after
-HOLD falls, and none after. ss_hot and ss_cold show none. The row `idle_edges` counts them. The
-pulses repeat at the clock period, which points at a slow settling of the carrier or of the loop
-filter after the start, but the cause has not been found yet.
+HOLD falls, and none after. At ff_cold the matched driver shows a 7.5 mV output offset, 78 edges in
+the idle window and 3.7 mA. ss_hot and ss_cold show none. The row `idle_edges` counts them. The
+pulses at tt repeat at the clock period, which points at a slow settling of the carrier or of the
+loop filter after the start, but the cause has not been found yet.
