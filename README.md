@@ -199,7 +199,19 @@ default, and caps the step at 5 ns instead (see CPU time below). With `xtrtol=7`
 the search chose a wrong code at ss_cold, and with a 5 ns step it found the same codes as with
 `trtol=1` at every corner. `tc_search`, which has no bridge, keeps `trtol=1` and a 20 ns step.
 
-@@CONVERGENCE@@
+Every whole-driver bench caps its step at 5 ns (`.param max_step` in each deck). `make converge`
+reruns them at tt with 1.25 ns. In this work only the step of `tone_50mw` was run that way, on a
+copy of the deck that stops at 25.5 us (runs of 2026-12-20 outside CI, which gave the
+same figures as the full bench at 5 ns):
+
+| Figure at tt | 5 ns step | 1.25 ns step | Limit |
+|---|---|---|---|
+| Small-step overshoot, PVDD 3.0 V | 25.70 % | 25.22 % | at most 25 % |
+| Small-step overshoot, PVDD 5.5 V | 39.53 % | 35.52 % | at most 25 % |
+
+At PVDD 5.5 V the figure moved by 4 points, more than a tenth of the margin, so the 5 ns step is
+not yet shown converged there, and the row fails at both steps. The other whole-driver benches have
+not been run at 1.25 ns (pending list).
 
 ## CPU time
 

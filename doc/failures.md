@@ -68,7 +68,8 @@ at ss_hot and 5.5 V, on 20 ns steps that were later shown not to resolve the loo
 Attempt 2 made the carrier's peak follow PVDD/10, so the modulator gain is 10 at every PVDD, and
 designed the loop once for it (crossover 288 to 319 kHz, 61 to 66 deg with 40 ns of delay in the
 AC estimate of `ota_loop`). On 5 ns steps the transistor loop still gives 25.7 and 39.5 % at tt,
-48.7 % at ss_hot and 5.5 V, and 12.5 and 25.0 % at ff_cold. The overshoot still grows with PVDD
+48.7 % at ss_hot and 5.5 V, and 12.5 and 25.0 % at ff_cold. With a 1.25 ns step, tt reads 25.2 and
+35.5 %, so the figure is still 4 points off convergence at 5.5 V and fails either way. The overshoot still grows with PVDD
 although the modulator gain no longer does, so a delay or a dead band that scales with PVDD (the
 dead times, the filter's dead band against the narrower pulses at high PVDD) is the next suspect.
 The row stays open.
