@@ -21,7 +21,7 @@ def supply_current(columns, supply, start, stop):
 
 
 def measure(columns, idle, loaded, resistance, settle=5e-6):
-    waveforms.hold_released(columns, min(idle[0], loaded[0]) if loaded else idle[0], settle)
+    waveforms.hold_released(columns, min(idle[0], loaded[0]) if loaded is not None else idle[0], settle)
     time = columns["time"]
     output = columns["v(outp)"] - columns["v(outn)"]
     results = {}
@@ -58,6 +58,7 @@ def main(argv=None):
     needed += [name for supply in SUPPLIES for name in (f"v({supply})", f"i(v{supply})")]
     return waveforms.report("efficiency", args.waveform, needed,
                             lambda columns: measure(columns, args.idle, args.loaded, args.resistance))
+
 
 if __name__ == "__main__":
     sys.exit(main())

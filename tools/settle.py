@@ -39,5 +39,6 @@ def main(argv=None):
     args = parser.parse_args(argv)
     return waveforms.report("settle", args.waveform, ["time", "v(pvcm)", "v(pvdd)", "v(vcm)", "integ1_cm"], measure)
 
+
 if __name__ == "__main__":
     sys.exit(main())

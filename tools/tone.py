@@ -88,5 +88,6 @@ def main(argv=None):
 
     return waveforms.report("tone", args.waveform, needed, measure)
 
+
 if __name__ == "__main__":
     sys.exit(main())
