@@ -62,4 +62,21 @@ if ! grep -q "Circuits match uniquely" lvs.out || grep -q "Property errors" lvs.
 fi
 echo "core: LVS circuits match uniquely"
 
-echo "core: done, layout in build/core/integ1.gds, parasitics in build/core/integ1_pex.spice"
+# Magic gives a node's whole junction area to one device and keeps it when it merges that
+# device's fingers into M, so divide the areas and perimeters by M. Drop its FLOATING marks,
+# which ngspice would read as values.
+echo "core: merged netlist for simulation"
+test -s integ1_merged.spice
+awk '{
+    count = 1
+    for (i = 1; i <= NF; i++) if ($i ~ /^M=/) count = substr($i, 3)
+    if (count > 1) for (i = 1; i <= NF; i++) if ($i ~ /^(ad|as|pd|ps)=/) {
+        split($i, pair, "="); $i = pair[1] "=" pair[2] / count
+    }
+    sub(/ \*\*FLOATING$/, "")
+    print
+}' integ1_merged.spice > integ1_sim.spice
+grep -q "^\.subckt integ1 " integ1_sim.spice
+echo "core: $(grep -c ' M=' integ1_sim.spice) merged devices in build/core/integ1_sim.spice"
+
+echo "core: done, layout in build/core/integ1.gds, parasitics in build/core/integ1_pex.spice and integ1_sim.spice"

@@ -100,11 +100,39 @@ def expected_overshoot(damping):
 
 # Check step overshoot
 
+# The one-period mean takes about 2 % off the peak of a 110 kHz ringing
 @pytest.mark.parametrize("swing", [0.4, -0.4])
 @pytest.mark.parametrize("damping", [0.4, 0.56])
 def test_overshoot_of_a_second_order_step(damping, swing):
     measured = tone.overshoot(step_waveform(swing, damping), *STEP)
-    assert measured == pytest.approx(expected_overshoot(damping), abs=0.3)
+    assert measured == pytest.approx(expected_overshoot(damping), rel=0.03)
+
+
+def pulse_train(time, start, width, centres, height=PVDD):
+    """State 1 pulses at the given offsets within each carrier period after start, on a 1 ns grid."""
+    nanoseconds = np.rint((time - start) * 1e9).astype(int)
+    half = int(round(width * 1e9 / 2))
+    output = np.zeros_like(time)
+    for centre in centres:
+        phase = np.mod(nanoseconds - int(round(centre * 1e9)) + half, 1000)
+        output += np.where((nanoseconds >= 0) & (phase < 2 * half), height, 0.0)
+    return output
+
+
+def test_overshoot_ignores_unevenly_spaced_pulses():
+    time = grid(STEP[1], 1e-9)
+    output = pulse_train(time, STEP[0], 40e-9, (0.25e-6, 0.74e-6))
+    source = np.where(time >= STEP[0], 0.1, 0.0)
+    assert abs(tone.overshoot(whole_driver(time, output, source), *STEP)) < 0.5
+
+
+def test_overshoot_sees_a_wider_first_pulse_pair():
+    time = grid(STEP[1], 1e-9)
+    output = pulse_train(time, STEP[0], 40e-9, (0.25e-6, 0.74e-6))
+    first = (time >= STEP[0]) & (time < STEP[0] + 1e-6)
+    output += np.where(first, pulse_train(time, STEP[0], 60e-9, (0.25e-6, 0.74e-6)) - output, 0.0)
+    source = np.where(time >= STEP[0], 0.1, 0.0)
+    assert tone.overshoot(whole_driver(time, output, source), *STEP) == pytest.approx(50.0, abs=1.0)
 
 
 def test_overshoot_hand_values():
@@ -216,7 +244,7 @@ def test_main_step_result(write_waveform, capsys):
     assert tone.main([str(write_waveform(step_waveform(-0.4))), "--step", "19e-6", "60e-6"]) == 0
     results = parse_results(capsys.readouterr().out)
     assert list(results) == ["overshoot_pct"]
-    assert results["overshoot_pct"] == pytest.approx(expected_overshoot(0.4), abs=0.3)
+    assert results["overshoot_pct"] == pytest.approx(expected_overshoot(0.4), rel=0.03)
 
 
 def test_main_needs_a_window(write_waveform):

@@ -11,11 +11,13 @@ import waveforms
 CARRIER_PERIOD = 1e-6
 
 
-def overshoot(columns, step_time, stop, smoothing=CARRIER_PERIOD / 2):
+def overshoot(columns, step_time, stop, smoothing=CARRIER_PERIOD):
     """Percent overshoot of the differential output after an input step at step_time.
 
-    The output is averaged over half a carrier period, the period of the differential
-    three-level pattern, so the switching ripple drops out and the loop's ringing stays.
+    The output is averaged over one carrier period, so the switching ripple drops out and the
+    loop's ringing stays. The two pulses of a period, one at each zero crossing of the carrier,
+    differ in width and are not evenly spaced, so a half-period window holds two pulses or none
+    at some instants.
     """
     time = columns["time"]
     output = columns["v(outp)"] - columns["v(outn)"]
