@@ -7,7 +7,7 @@
 
 * input steps
 * tools/tau.py takes each slope from 0.5 to 1.7 us after its step, and holds Rin*C1 and R2*C2
-* at code 6 to their design values, 1 us and 3.063 us.
+* at code 6 to their design values, 1 us and 3.165 us.
 .param step_time = 15u
 .param step_input = 0.05
 .param reverse_time = 16.75u

@@ -4,7 +4,8 @@
 
 * The drawn integ1 extracts about 6.7 % more capacitance per unit than a bare 15.66 um MIM
 * (fringe and wiring). Banks that are not drawn yet pass unit = 16.18 um, which adds that as an
-* estimate, so the replica, integ2 and the carrier track the drawn integrator.
+* estimate, so the replica and the carrier track the drawn integrator (integ2 passes 1.5 times
+* that area).
 
 * Low-Vt switches are used because TOP rests near 0.9 V, where a standard
 * transmission gate on 1.62 V at ss, -40 C exceeds 400 kohm.

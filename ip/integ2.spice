@@ -8,9 +8,10 @@
 * holds over RC spread and trim code, and only fz moves with RC.
 *   Rz/R2 = 0.8: 10*0.8/(2*pi*4 us) = 318 kHz, times 1.05 for the zero and 0.93 to 0.96 for the
 *   bridge resistance into 16 ohm, 310 to 320 kHz.
-*   Rz = 152 kohm, C2 = 11 pF: fz = 95 kHz, a third of the lowest crossover.
-*   Phase at 320 kHz: atan(320/95) = 73 deg, less 4.6 deg for 40 ns of delay and 4 deg for the
-*   lead across Rz and the amplifier, about 64 deg. L(20 kHz) = 320*95/20^2 = 76, 38 dB.
+*   Rz = 152 kohm, C2 = 16.5 pF: fz = 63 kHz, a fifth of the lowest crossover.
+*   Phase at 320 kHz: atan(320/63) = 79 deg, less 4.6 deg for 40 ns of delay and 4 deg for the
+*   lead across Rz and the amplifier, about 70 deg. L(20 kHz) = 320*63/20^2 = 50, 34 dB.
+* With fz at 95 kHz (C2 = 11 pF) the step overshot 25.5 % at ss, -40 C, PVDD 5.5 V.
 * R2 sits 25 % above Rz because the switching ripple on err raises the modulator's small-signal
 * gain. The ripple scales with the carrier, so the ratio holds at every PVDD.
 
@@ -49,8 +50,9 @@ XFP ZP OUTP sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 XFN ZN OUTN sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 
 * banks in series with Rz, TOP on the summing nodes
-XCP SP ZP T0 T1 T2 T3 VDD VSS cap_bank unit=16.18
-XCN SN ZN T0 T1 T2 T3 VDD VSS cap_bank unit=16.18
+* Units of 19.82 um give 1.5 times the integ1 bank, so the search sets both with one code.
+XCP SP ZP T0 T1 T2 T3 VDD VSS cap_bank unit=19.82
+XCN SN ZN T0 T1 T2 T3 VDD VSS cap_bank unit=19.82
 
 * reset gates from the summing nodes to the outputs
 XRI RSTB RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum inverter

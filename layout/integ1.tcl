@@ -656,6 +656,15 @@ foreach net {INP INN FBP FBN OUTP OUTN VCM IB RST T0 T1 T2 T3 VDDA VDD VSS} {
     incr index
 }
 
+# label the summing nodes, which benches probe, without making them ports
+foreach net {SP SN} {
+    set key [expr {[dict exists $spans $net,upper] ? "$net,upper" : "$net,lower"}]
+    set a [tcl::mathfunc::min {*}[dict get $spans $key]]
+    set y [track_y [dict get $track_of $key]]
+    box [fmt [expr {$a - 0.2}]]um [fmt [expr {$y - 0.15}]]um [fmt [expr {$a + 0.2}]]um [fmt [expr {$y + 0.15}]]um
+    label $net c metal3
+}
+
 select top cell
 puts "integ1: [llength $devices] devices, $upper_tracks + $lower_tracks tracks"
 save integ1

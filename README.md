@@ -156,7 +156,7 @@ the reason for each.
 | `ota` | `ip/ota.spice` | fully differential two-stage Miller amplifier with continuous-time CMFB |
 | `cap_bank` | `ip/cap_bank.spice` | 16 fixed and 15 switched MIM units |
 | `integ1` | `ip/integ1.spice` | first integrator, Rin = 90.9 kohm, Rfb = 4 Rin, Rin C = 1 us after the search, summing-node clamps; drawn in `layout/integ1.tcl` |
-| `integ2` | `ip/integ2.spice` | second integrator, R2 = 190 kohm, Rz = 0.8 R2, loop zero near 95 kHz, summing-node clamps |
+| `integ2` | `ip/integ2.spice` | second integrator, R2 = 190 kohm, Rz = 0.8 R2, loop zero near 63 kHz, summing-node clamps |
 | `carrier` | `ip/carrier.spice` | 1 MHz triangle of PVDD/10 peak from slope currents set by PVDD, with a DC servo that holds its centre |
 | `comparator` | `ip/comparator.spice` | resistive err and triangle sum, then a continuous-time comparator |
 | `mod_logic` | `ip/mod_logic.spice` | state decode and minimum-width filters (majority of the state, its delayed copy and the output), in kit cells |
