@@ -72,7 +72,22 @@ AC estimate of `ota_loop`). On 5 ns steps the transistor loop still gives 25.7 a
 35.5 %, so the figure is still 4 points off convergence at 5.5 V and fails either way. The overshoot still grows with PVDD
 although the modulator gain no longer does, so a delay or a dead band that scales with PVDD (the
 dead times, the filter's dead band against the narrower pulses at high PVDD) is the next suspect.
-The row stays open.
+
+Attempt 3 found most of the figure in the measurement. `tools/tone.py` averaged the output over
+half a carrier period. The two State 1 pulses of a period sit at the carrier's two zero crossings,
+about 0.49 and 0.51 us apart at tt and PVDD 5.5 V, and differ in width, so a half-period window
+held two pulses or none at some instants, and the peak of the average was such an instant. The
+narrower pulses at high PVDD made the error larger, which is why the figure grew with PVDD. The
+tool now averages over one carrier period, and a test with unevenly spaced pulses of constant
+width reads 0 % where the half-period window read 25 %. Read again on the same waveforms (the CI
+run of commit 3c0e02b), the overshoot was 12.2 and 12.0 % at tt, 12.3 and 13.4 % at ss_hot, 14.1
+and 25.5 % at ss_cold and 9.8 and 8.8 % at ff_cold. The step at ss_cold and 5.5 V also showed the
+pulse widths wandering by about 15 % from period to period after the step. Attempt 3 then moved
+the loop zero from 95 to 63 kHz with a 1.5 times larger `integ2` bank, as the design review's R3
+had asked, which raised the AC margin of the loop to 67 to 70 deg and left at least 30.6 dB of
+loop gain at 20 kHz. A copy of `tone_50mw` that stops after the step (runs of 2026-12-20 at the
+four corners, outside CI) then gave 5.8 and 11.0 % at tt, 2.9 and 9.1 % at ss_hot and 23.2 % at
+ss_cold and PVDD 5.5 V.
 
 ## Bridge locked in State 1 at ss_cold
 
