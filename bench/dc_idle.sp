@@ -6,9 +6,10 @@
 vaudio_p audio_p 0 {audio_common}
 vaudio_n audio_n 0 {audio_common}
 
-* The maximum step is set by the convergence run (bench/converge.py).
+* The maximum step is set by the convergence run (bench/converge.py). The print step stays at
+* 5 ns, which sets the first step, because a 1.25 ns one stalled the uic start.
 .param max_step = 5n
-.tran {max_step} 29u 0 {max_step} uic
+.tran 5n 29u 0 {max_step} uic
 .control
 save v(outp) v(outn) v(hold) v(pvdd) v(vdda) v(vdd) i(vpvdd) i(vvdda) i(vvdd) i(lspeaker)
 run

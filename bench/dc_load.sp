@@ -8,9 +8,10 @@
 vaudio_p audio_p 0 pwl(0 {audio_common} {load_time} {audio_common} {load_time+1u} {audio_common+load_input})
 vaudio_n audio_n 0 pwl(0 {audio_common} {load_time} {audio_common} {load_time+1u} {audio_common-load_input})
 
-* The maximum step is set by the convergence run (bench/converge.py).
+* The maximum step is set by the convergence run (bench/converge.py). The print step stays at
+* 5 ns, which sets the first step, because a 1.25 ns one stalled the uic start.
 .param max_step = 5n
-.tran {max_step} 46u 0 {max_step} uic
+.tran 5n 46u 0 {max_step} uic
 .control
 save v(outp) v(outn) v(hold) v(pvdd) v(vdda) v(vdd) i(vpvdd) i(vvdda) i(vvdd) i(lspeaker)
 run

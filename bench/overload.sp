@@ -12,9 +12,10 @@
 vaudio_p audio_p 0 pwl(0 {audio_common+small_input} {overdrive_time} {audio_common+small_input} {overdrive_time+20n} {audio_common+overdrive_input} {release_time_input} {audio_common+overdrive_input} {release_time_input+20n} {audio_common-small_input})
 vaudio_n audio_n 0 pwl(0 {audio_common-small_input} {overdrive_time} {audio_common-small_input} {overdrive_time+20n} {audio_common-overdrive_input} {release_time_input} {audio_common-overdrive_input} {release_time_input+20n} {audio_common+small_input})
 
-* The maximum step is set by the convergence run (bench/converge.py).
+* The maximum step is set by the convergence run (bench/converge.py). The print step stays at
+* 5 ns, which sets the first step, because a 1.25 ns one stalled the uic start.
 .param max_step = 5n
-.tran {max_step} 40u 0 {max_step} uic
+.tran 5n 40u 0 {max_step} uic
 .control
 save v(outp) v(outn) v(hold) v(xdut.xinteg1.sp) v(xdut.xinteg1.sn) v(xdut.xinteg2.sp) v(xdut.xinteg2.sn)
 run

@@ -19,9 +19,10 @@
 vaudio_p audio_p 0 pwl(0 {audio_common+input} {overdrive_time} {audio_common+input} {overdrive_time+100n} {audio_common+overdrive})
 vaudio_n audio_n 0 pwl(0 {audio_common-input} {overdrive_time} {audio_common-input} {overdrive_time+100n} {audio_common-overdrive})
 
-* The maximum step is set by the convergence run (bench/converge.py).
+* The maximum step is set by the convergence run (bench/converge.py). The print step stays at
+* 5 ns, which sets the first step, because a 1.25 ns one stalled the uic start.
 .param max_step = 5n
-.tran {max_step} 76u 0 {max_step} uic
+.tran 5n 76u 0 {max_step} uic
 .meas tran hold_fall when v(hold)={vdd/2} fall=1
 .meas tran running_mv avg par('1000*(v(outp)-v(outn))') from=40u to=44u
 .meas tran vdd_late_mv avg par('1000*abs(v(outp)-v(outn))') from=5u to=20u

@@ -7,9 +7,10 @@
 vaudio_p audio_p 0 sin({audio_common} {tone_input} 20k)
 vaudio_n audio_n 0 sin({audio_common} {-tone_input} 20k)
 
-* The maximum step is set by the convergence run (bench/converge.py).
+* The maximum step is set by the convergence run (bench/converge.py). The print step stays at
+* 5 ns, which sets the first step, because a 1.25 ns one stalled the uic start.
 .param max_step = 5n
-.tran {max_step} 69u 0 {max_step} uic
+.tran 5n 69u 0 {max_step} uic
 .control
 save v(outp) v(outn) v(inp) v(inn) v(hold) v(pvdd) i(lspeaker)
 run
