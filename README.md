@@ -198,6 +198,12 @@ The search logic is cosimulated through XSPICE, and ngspice then lowers its trun
 default, and caps the step at 5 ns instead (see CPU time below). With `xtrtol=7` and a 20 ns step
 the search chose a wrong code at ss_cold, and with a 5 ns step it found the same codes as with
 `trtol=1` at every corner. `tc_search`, which has no bridge, keeps `trtol=1` and a 20 ns step.
+Every bench solves with KLU, which took the same time points as ngspice's default solver in a
+17 us run of `tone_400mw` at tt and agreed with it within 9 uV.
+
+The print step of the whole-driver benches stays at 5 ns whatever their maximum step, because
+ngspice takes its first step from it. With a 1.25 ns print step, four of the five benches stopped
+at 13 ps with "Timestep too small" in a gate driver, with either solver.
 
 Every whole-driver bench caps its step at 5 ns (`.param max_step` in each deck). `make converge`
 reruns them at tt with 1.25 ns. In this work only the step of `tone_50mw` was run that way, on a
