@@ -70,4 +70,30 @@ XSPN SN RSTB ZN VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.
 XKS SP OUTP SN VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48 ; wide, because the body sits 0.6 V above the summing nodes
 XKT SN OUTN SP VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48 ; matched to XKS
 
+* output clamps with back-calculation
+* An output below VL (0.85 V differential, 0.3 V beyond the largest carrier peak) draws current
+* out of C2 only, since each path into a summing node returns through the other side's Rz node.
+* C2 then leaves a clip charged against integ1's windup, and the loop recovers without undershoot.
+* VL is a replica of the sense devices over 200 kohm fed from IB, so the threshold follows VREF.
+XCR CG IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 2.5 uA, a quarter of the ota reference
+XCD CG CG VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matched to XCS
+XCS VB CG VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 2.5 uA into the replica
+XRL VB VB VL VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=2 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 ; twice a sense device, so each conducts 1.2 uA at VL
+XRB VL VSS VSS sky130_fd_pr__res_high_po w=0.35 l=200 ; 200 kohm, VL 0.475 V
+XCB VB VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF holds VB against the outputs' ripple
+XLP SP VB OUTP VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 ; wide, so the 4 uA of a held clip stays in weak inversion
+XLPZ ZN VB OUTP VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 ; matched to XLP
+XLPM DP VB OUTP VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 ; matched to XLP
+XMPB DP IB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; 0.1 uA keeps XMPD near its threshold, so the mirror follows XLPM at once
+XMPD DP DP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48 ; wide for a low Vsg, so XLPM drains near XLP at 1.62 V and the copies match
+XMPN SN DP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48 ; returns the current of XLP into SN
+XMPZ ZP DP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48 ; passes it through Rz instead of C2
+XLN SN VB OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 ; matched to XLP
+XLNZ ZP VB OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 ; matched to XLP
+XLNM DN VB OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 ; matched to XLP
+XMNB DN IB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; matched to XMPB
+XMND DN DN VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48 ; matched to XMPD
+XMNP SP DN VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48 ; returns the current of XLN into SP
+XMNZ ZN DN VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48 ; matched to XMPZ
+
 .ends integ2

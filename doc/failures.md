@@ -205,11 +205,33 @@ and 20 ns steps.
 ## Loop filter winds up in overload
 
 In `overload` at tt the summing nodes stay between 1.05 and 1.24 V (integ1) and at 0.90 V (integ2)
-through a 6 dB overdrive, so the clamps hold. The output, however, stays clipped for about 3 us
-after the overdrive ends and then undershoots to -3.2 V before it settles near 9 us. The clamps
-limit the summing nodes but not the state that `integ2`'s output holds, so the loop filter winds
-up. The row `overload_recovery` (at most 5 us) stays open until the loop filter gets an anti-windup
-path.
+through a 6 dB overdrive, so the clamps hold. The output, however, stayed clipped for about 3 us
+after the overdrive ended and then undershot to -3.2 V before it settled near 9 us. With the loop
+zero at 63 kHz the recovery grew to 11.3 us (11.75 us with a 1.25 ns step). While the bridge is
+clipped, integ1 saturates at about -1.7 V differential and needs about 2 us to unwind after the
+release, and all that time integ2 goes on integrating the wrong way, so C2 ends the clip far from
+where the loop needs it. integ1 is drawn, so the fix had to come from integ2. The attempts, each an
+`overload` run at tt (runs of 2026-12-20 outside CI):
+
+| Attempt | Change in `integ2` | Recovery |
+|---|---|---|
+| A | output clamps from each output to its own summing node | summing nodes fell to 0.54 V, not run on |
+| B | low-side sense devices mirrored into the other summing node, small devices | clipped err still -1.23 V, not run on |
+| C | B with wide sense devices, onset 0.66 V differential | 10.25 us |
+| D | C with paths through the Rz nodes, so only C2 is driven (back-calculation), onset 0.66 V | 6.80 us |
+| D2 | D with onset 0.80 V | 4.25 us, summing node 0.836 V at ss_cold |
+| E3 | D2 with longer sense devices and 0.1 uA standing current in the mirrors | end window 3 mV outside the 50 mV band |
+| F | E3 with onset 0.90 V | 3.95 us |
+| G | F with wider mirror PMOS | 4.85 us |
+| H | G with onset 0.85 V | 4.25 us |
+
+H is kept: err clips at -0.94 V instead of -1.70 V, and C2 leaves the clip charged against what
+integ1's windup adds afterwards, so the output leaves the clip near 25 us without undershoot. The
+loop margin, crossover, 20 kHz loop gain and the clipped summing nodes moved by less than 0.1 deg,
+1 kHz, 0.05 dB and 30 mV at tt, ss_cold and ff_cold. The figure sits near the tool's limits,
+because the per-period output wanders by about 25 mV at tt before the overdrive as well, and by
+about 50 mV at ss_cold and ff_cold, where `tools/recovery.py` finds no settled end window. The
+clamp level is set for PVDD 5.0 V, so at PVDD 3.0 V it sits 0.55 V beyond the carrier peak.
 
 ## Bridge edges at zero input
 
