@@ -43,7 +43,8 @@ The column "Covered" says whether the named bench or test runs in CI today.
        with 33 to 39 % overshoot against the 25 % row.
      - Zero near 65 kHz, a third of the lowest crossover. At least 60 degrees at the lowest
        crossover with every delay counted. Crossover 200 to 520 kHz. Carrier amplitude referred to
-       VREF, not VDDA.
+       VREF, not VDDA. Built with the zero at 63 kHz and the crossover near 300 kHz, once the
+       carrier made the modulator gain 10 at every PVDD.
      - ``tone_50mw`` (overshoot_pct, gain_db) at PVDD 3.0 and 5.5 V, every corner. Runs in CI.
    * - R4
      - high
@@ -157,7 +158,10 @@ whether it runs in CI.
        2 ns at tt, PVDD 5.5 V.
      - Every whole-driver bench sets its maximum step from a run at tt with a four times smaller
        step (``make converge``), and the README gives both figures.
-     - ``tone_50mw`` (overshoot_pct) at every corner, in CI; ``make converge`` outside CI.
+     - ``tone_50mw`` (overshoot_pct) at every corner, in CI; ``make converge`` outside CI, run at tt
+       for all five whole-driver benches (README). The overshoot had also been read through a
+       half-period window that caught two pulses at once; it is now averaged per carrier period.
+       The idle edges and quiescent current are not shown converged at 5 ns (pending list).
    * - D3
      - high
      - With a fixed 0.5 V carrier the modulator gain, the crossover and the ripple on err scaled
@@ -179,8 +183,10 @@ whether it runs in CI.
      - With the bridge held in State 2 the ``integ1`` summing node reached 1.99 V and forward-biased
        p+ junctions. Clipping recovery had no bench.
      - PMOS clamps between the two summing nodes of each integrator, gated by the outputs.
-     - ``integ2_step`` (integ1 and integ2 summing nodes with the bridge held clipped) and
-       ``overload`` (recovery time, summing-node range), every corner. Run in CI.
+     - ``integ2_step`` (integ1 and integ2 summing nodes with the bridge held clipped), every corner,
+       and ``overload`` (recovery time, summing-node range) at tt, in CI. The loop filter still
+       wound up until ``integ2`` got output clamps that drive C2 back while the bridge is clipped
+       (4.25 us at tt). The other corners of ``overload`` are on the pending list.
    * - D6
      - medium
      - ``supply_loss`` passed with a bridge that never ran, and ``carrier_wave`` with a stopped
@@ -212,10 +218,11 @@ whether it runs in CI.
      - high
      - A whole-driver run cost 8.6 s per simulated microsecond, and CI took 75 minutes or more.
      - Runs start without an operating point, save only what they measure, and the bench budgets
-       were set again. A rate-controlled gate driver was tried and cost more (see
+       were set again. The drawn integrator is simulated with its parallel fingers merged, and
+       every bench solves with KLU. A rate-controlled gate driver was tried and cost more (see
        ``doc/failures.md``).
-     - The README's CPU table. Not met: the CPU budget and the 2.5-fold cut are on the pending
-       list.
+     - The README's CPU table and the side-by-side run of ``tone_400mw`` (2.1 times less CPU).
+       Not met: the CPU budget and the 2.5-fold cut are on the pending list.
    * - D11
      - low
      - PVCM moved -80 mV sourcing 20 mA at ss_hot, PVDD 3.0 V.
@@ -260,4 +267,5 @@ whether it runs in CI.
      - In clipping, ``integ2``'s summing nodes follow ``integ1``'s clamped outputs and fall below the
        amplifier's range.
      - The clamp joins the two summing nodes, which sit at virtual ground while the loop is closed.
-     - ``integ2_step`` (integ2_clip_low, integ2_clip_high) and ``overload``, every corner, in CI.
+     - ``integ2_step`` (integ2_clip_low, integ2_clip_high) at every corner and ``overload`` at tt,
+       in CI.

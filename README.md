@@ -44,51 +44,53 @@ T0 to T3, TC_CHARGE, TC_RESET and TC_CMP.
 
 ## Results
 
-The figures below come from a fresh-clone run of `.ci/run` on commit 3c0e02b on 2026-12-20 (8
+The figures below come from a fresh-clone run of `.ci/run` on commit 8b53499 on 2026-12-20 (8
 cores, empty HOME), with the same circuits as this commit. Every bench that contains `integ1`
-simulates its extracted layout (capacitance only); the other blocks are schematics with estimated
-wire loads. The real-number model is not built yet, so the model rows are open. Rows that are not
-met are listed with their reasons in `signoff/pending`.
+simulates its extracted layout (capacitance only, parallel fingers merged); the other blocks are
+schematics with estimated wire loads. The real-number model is not built yet, so the model rows
+are open. Rows that are not met are listed with their reasons in `signoff/pending`.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| Quiescent current, zero input | at most 3 mA | 1.54 mA | | | | met |
-| Efficiency at 0.4 W, PVDD 5.0 V | at least 75 % | 84.5 % | 82.5 % | 87.2 % | 87.5 % | met |
-| Load power of the efficiency run | 0.35 to 0.45 W | 0.392 W | 0.392 W | 0.391 W | 0.391 W | met |
-| Gain at 20 kHz and 50 mW, PVDD 3.0 and 5.5 V | 11.5 to 12.5 dB | 12.08, 12.06 dB | 12.09, 12.06 dB | 12.08, 12.04 dB | 12.08, 12.06 dB | met |
-| Output common mode per period, 0.4 W | at most 100 mV | 16.1 mV | 17.9 mV | 17.4 mV | 17.0 mV | met |
-| Time constant after the search (extracted `integ1`) | at most 8 % | 3.0 % | 3.6 % | 0.55 % | 3.4 % | met |
-| Time constant, 30 mismatch samples | at most 8 % | 2.0 to 3.5 % | | | | met |
-| Load power at 20 kHz, 0.4 W input (main_typ, main) | 0.35 to 0.45 W | 0.383 W | 0.384 W | 0.383 W | 0.383 W | met |
-| Small-step overshoot, PVDD 3.0 and 5.5 V | at most 25 % | 25.7, 39.5 % | 27.3, 48.7 % | 32.5, 39.7 % | 12.5, 25.0 % | missed at tt, ss_hot and ss_cold |
+| Quiescent current, zero input | at most 3 mA | 1.19 mA | | | | met |
+| Efficiency at 0.4 W, PVDD 5.0 V | at least 75 % | 84.7 % | 82.5 % | 87.3 % | 87.5 % | met |
+| Load power of the efficiency run | 0.35 to 0.45 W | 0.398 W | 0.398 W | 0.397 W | 0.396 W | met |
+| Gain at 20 kHz and 50 mW, PVDD 3.0 and 5.5 V | 11.5 to 12.5 dB | 12.13, 12.10 dB | 12.13, 12.09 dB | 12.12, 12.09 dB | 12.12, 12.09 dB | met |
+| Output common mode per switching period at 0.4 W | within 100 mV | 15.8 mV | 17.6 mV | 18.3 mV | 18.1 mV | met |
+| Time constant after the search (extracted `integ1`) | at most 8 % | 3.0 % | 3.4 % | 0.39 % | 3.2 % | met |
+| Time constant, 30 mismatch samples | at most 8 % | 2.4 to 3.3 % | | | | met |
+| Load power at 20 kHz, 0.4 W input (main_typ, main) | 0.35 to 0.45 W | 0.390 W | 0.389 W | 0.389 W | 0.389 W | met |
+| Small-step overshoot, PVDD 3.0 and 5.5 V | at most 25 % | 8.7, 7.4 % | 6.7, 9.5 % | 7.0, 22.4 % | 7.2, 12.0 % | met |
 | Differential phase margin, worst amplifier | at least 60 deg | 72.9 deg | 74.4 deg | 71.8 deg | 68.1 deg | met |
 | Common-mode phase margin, worst amplifier | at least 45 deg | 62.2 deg | 67.7 deg | 74.5 deg | 58.1 deg | met |
+| Class-D loop margin and crossover (AC estimate, 40 ns delay) | at least 60 deg; 250 to 400 kHz | 68.8 deg; 286 to 305 kHz | 68.9 deg; 284 to 303 kHz | 69.8 deg; 284 to 303 kHz | 67.1 deg; 290 to 309 kHz | met |
+| Class-D loop gain at 20 kHz (AC estimate) | at least 30 dB | 32.7 dB | 30.6 dB | 31.3 dB | 34.9 dB | met |
 | PVCM buffer phase margin, PVDD 3.0 and 5.5 V | at least 45 deg | 88.3, 77.3 deg | 88.7, 69.0 deg | 88.1, 81.0 deg | 88.2, 78.1 deg | met |
 | Start-up to settled PVCM and common modes | at most 500 us | 20.0 us | 22.5 us | 20.2 us | 18.5 us | met |
 | Search logic testbench failures, unknown outputs after reset | 0 | 0, 0 | | | | met |
 | Setup and hold slack, 5 % derate; routing violations | at least 0 ns; 0 | 298.08, 0.16 ns; 0 | | | | met |
-| Differential output, VDD late, VDDA lost, VDD sagged with a leg high | at most 50 mV | 0.0, 2.7, 21.2 mV | 0.0, 3.4, 13.4 mV | 0.0, 4.1, 3.6 mV | 0.0, 2.2, 34.5 mV | met |
-| Output before the supply faults, 0.3 V in; output with a leg held | 900 to 1500 mV; at least 2700 mV | 1195, 4537 mV | 1192, 4439 mV | 1189, 4592 mV | 1193, 4606 mV | met |
-| Bridge edges in 10 us at zero input, matched driver | 0 | 12 | 0 | 0 | 78 | missed at tt and ff_cold |
-| Quiescent current, three mismatch samples | at most 3 mA | 2.42, 1.76, 2.23 mA | | | | met |
-| Output offset before any trim, matched driver; three mismatch samples | reported | 0.03 mV; -5.1, -15.3, 5.5 mV | 0.0 mV | -0.01 mV | 7.5 mV | reported |
-| Recovery after a 6 dB overdrive | at most 5 us | 8.75 us | | | | missed |
-| Summing nodes in the overdrive | 0.85 to 1.35 V | 0.88 to 1.24 V | | | | met |
+| Differential output, VDD late, VDDA lost, VDD sagged with a leg high | at most 50 mV | 0.0, 2.7, 21.2 mV | 0.0, 3.4, 13.4 mV | 0.0, 4.2, 3.6 mV | 0.0, 2.3, 34.5 mV | met |
+| Output before the supply faults, 0.3 V in; output with a leg held | 900 to 1500 mV; at least 2700 mV | 1199, 4537 mV | 1203, 4439 mV | 1193, 4592 mV | 1206, 4605 mV | met |
+| Bridge edges in 10 us at zero input, matched driver | 0 | 0 | 0 | 30 | 34 | missed at ss_cold and ff_cold |
+| Quiescent current, three mismatch samples | at most 3 mA | 1.59, 2.23, 1.51 mA | | | | met |
+| Output offset before any trim, matched driver; three mismatch samples | reported | 0.0 mV; -10.3, 4.8, 10.4 mV | 0.0 mV | -3.7 mV | -0.5 mV | reported |
+| Recovery after a 6 dB overdrive | at most 5 us | 3.75 us | | | | met |
+| Summing nodes in the overdrive | 0.85 to 1.35 V | 0.92 to 1.24 V | | | | met |
 | Level shifter output with its input low, PVDD 3.0 and 5.5 V | at most 0.5 V | 0.05, 0.11 V | 0.06, 0.11 V | 0.05, 0.10 V | 0.05, 0.10 V | met |
 | VDD detector margin, PVDD 3.0 and 5.5 V | at least 0 mV | 100, 193 mV | 100, 198 mV | 97, 190 mV | 102, 193 mV | met |
 | Filter output for a 3.5 ns pulse; width of 9 and 20 ns pulses | at most 0.5 V; within 1 ns | 1.1 mV; 9.22, 20.26 ns | 1.3 mV; 9.24, 20.45 ns | 0.9 mV; 9.04, 20.22 ns | 0.8 mV; 9.14, 20.14 ns | met |
 | Filter width of a 5 ns pulse | 4 to 6 ns | dropped | dropped | dropped | 5.01 ns | missed |
 | Carrier peak over PVDD/10 at code 6, PVDD 3.0 and 5.5 V | 0.65 to 1.45 | 0.97, 0.97 | 0.69, 0.68 | 0.76, 0.76 | 1.32, 1.32 | met |
 | Carrier centre at CLK duty 45 and 55 % | within 20 mV | -0.18, 0.26 mV | -0.89, 1.10 mV | -0.36, 0.49 mV | -0.08, 0.17 mV | met |
-| Summing nodes with the bridge held clipped (integ1, integ2) | 0.85 to 1.35 V | 1.18 to 1.24, 0.88 to 0.93 V | 1.15 to 1.24, 0.89 to 0.92 V | 1.10 to 1.33, 0.88 to 0.93 V | 1.18 to 1.25, 0.89 to 0.94 V | met |
+| Summing nodes with the bridge held clipped (integ1, integ2) | 0.85 to 1.35 V | 1.18 to 1.24, 0.91 to 0.97 V | 1.15 to 1.24, 0.92 to 0.95 V | 1.10 to 1.33, 0.87 to 0.93 V | 1.18 to 1.25, 0.92 to 1.02 V | met |
 | PVCM while sourcing 20 mA, PVDD 3.0 and 5.5 V | within 20 mV | -22.6, -14.7 mV | -28.4, -19.0 mV | -18.5, -11.2 mV | -18.9, -11.8 mV | missed at PVDD 3.0, tt and ss_hot |
 | Output power at 1 % THD+N, THD+N at 0.1 W, model agreement | | | | | | not built |
 | Area of the drawn first integrator | reported | 107,372 um2 | | | | reported |
 
-The mismatch samples ran in `dc_load` in that run. They now run in `dc_idle`, which is the same
-circuit, seeds and zero-input window without the loaded part, to save CPU time. The overload rows
-now run at tt alone, and `tc_search` went back to ngspice's `trtol=1` with 20 ns steps, which gives
-the same codes at every corner.
+The small-step overshoot is the output averaged over one carrier period. At PVDD 5.5 V it follows
+the pulse-width wander after the step, which changes with round-off: on the circuit before the
+output clamps of `integ2`, ss_cold read 23.2 % with ngspice's default solver and 9.3 % with KLU,
+and tt read 8.4 to 11.3 % over four step sizes (see the convergence runs below).
 
 The drawn integrator passes `signoff/core.toml` (Magic and KLayout DRC with no error, netgen LVS
 match, feedback gain 12.02 to 12.03 dB on the extraction at tt, ss_cold and ff_cold), and its
@@ -156,7 +158,7 @@ the reason for each.
 | `ota` | `ip/ota.spice` | fully differential two-stage Miller amplifier with continuous-time CMFB |
 | `cap_bank` | `ip/cap_bank.spice` | 16 fixed and 15 switched MIM units |
 | `integ1` | `ip/integ1.spice` | first integrator, Rin = 90.9 kohm, Rfb = 4 Rin, Rin C = 1 us after the search, summing-node clamps; drawn in `layout/integ1.tcl` |
-| `integ2` | `ip/integ2.spice` | second integrator, R2 = 190 kohm, Rz = 0.8 R2, loop zero near 63 kHz, summing-node clamps |
+| `integ2` | `ip/integ2.spice` | second integrator, R2 = 190 kohm, Rz = 0.8 R2, loop zero near 63 kHz, summing-node clamps, output clamps that drive C2 back in a clip |
 | `carrier` | `ip/carrier.spice` | 1 MHz triangle of PVDD/10 peak from slope currents set by PVDD, with a DC servo that holds its centre |
 | `comparator` | `ip/comparator.spice` | resistive err and triangle sum, then a continuous-time comparator |
 | `mod_logic` | `ip/mod_logic.spice` | state decode and minimum-width filters (majority of the state, its delayed copy and the output), in kit cells |
@@ -205,60 +207,75 @@ The print step of the whole-driver benches stays at 5 ns whatever their maximum 
 ngspice takes its first step from it. With a 1.25 ns print step, four of the five benches stopped
 at 13 ps with "Timestep too small" in a gate driver, with either solver.
 
-Every whole-driver bench caps its step at 5 ns (`.param max_step` in each deck). `make converge`
-reruns them at tt with 1.25 ns. In this work only the step of `tone_50mw` was run that way, on a
-copy of the deck that stops at 25.5 us (runs of 2026-12-20 outside CI, which gave the
-same figures as the full bench at 5 ns):
+Every whole-driver bench caps its step at 5 ns (`.param max_step` in each deck), and `make
+converge` reruns the five of them at tt with 1.25 ns. The runs below are of 2026-12-20 outside CI,
+on commit 8207d10, which has every circuit of this commit except the output clamps of `integ2`.
+The 5 ns figures come from runs of the same circuit (the step from a copy of `tone_50mw` that stops
+at 25.5 us, with ngspice's default solver).
 
 | Figure at tt | 5 ns step | 1.25 ns step | Limit |
 |---|---|---|---|
-| Small-step overshoot, PVDD 3.0 V | 25.70 % | 25.22 % | at most 25 % |
-| Small-step overshoot, PVDD 5.5 V | 39.53 % | 35.52 % | at most 25 % |
+| Quiescent current (`dc_load`) | 1.18 mA | 1.52 mA | at most 3 mA |
+| Bridge edges at zero input (`dc_load`) | 0 | 12 | 0 |
+| Efficiency at 0.4 W (`dc_load`) | 84.6 % | 85.6 % | at least 75 % |
+| Load power at 0.4 W (`tone_400mw`) | 0.390 W | 0.389 W | 0.35 to 0.45 W |
+| Output common-mode error (`tone_400mw`) | 15.8 mV | 7.9 mV | at most 100 mV |
+| Small-step overshoot, PVDD 3.0 and 5.5 V (`tone_50mw`) | 5.8, 11.1 % | 6.1, 8.4 % | at most 25 % |
+| Recovery after a 6 dB overdrive (`overload`) | 11.3 us | 11.75 us | at most 5 us |
 
-At PVDD 5.5 V the figure moved by 4 points, more than a tenth of the margin, so the 5 ns step is
-not yet shown converged there, and the row fails at both steps. The other whole-driver benches have
-not been run at 1.25 ns (pending list).
+The gain of `tone_50mw` at 1.25 ns read 12.13 and 12.09 dB, and `supply_loss` at 1.25 ns read
+1205 mV before the faults, 0.0, 2.7 and 21.2 mV in them and 4537 mV with a leg held, within a few
+millivolts of the 5 ns figures under Results. Most figures moved by less than a tenth of their
+margin. The overshoot at PVDD 5.5 V read 11.1, 11.2, 8.4 and 11.3 % with 5, 2.5, 1.25 and 0.625 ns
+steps, a scatter of about 3 points without a trend, which comes from the pulse-width wander after
+the step. The quiescent current and the idle edges moved more: at zero input the bridge fires a
+few pulses of about 15 ns whose number follows round-off, and each adds switching current. The
+5 ns step is therefore not shown converged for those two figures (pending list), and the idle
+edges miss at 1.25 ns. The 0.625 ns step at PVDD 3.0 V was stopped after an hour.
 
 ## CPU time
 
 Each run is one ngspice thread. A whole-driver run costs about 40 time points per bridge edge, and
-its cost follows the number of edges and the size of the circuit. Measured on this machine at tt
-(ngspice's `rusage`, 24 us of `tone_400mw`, 10.5 us of it switching, runs of 2026-12-20 alone on
-a core each):
+its cost follows the number of edges and the size of the circuit. Three changes of this work cut
+it without touching the design: the harness keeps `trtol` at 7 with a 5 ns step cap, the drawn
+integrator is simulated with its parallel fingers merged (`layout/core.sh` writes
+`build/core/integ1_sim.spice`, 399 equations against 1294 with one device for each finger), and
+every bench solves with KLU.
 
-| Circuit | Equations | Time points | CPU |
+`tone_400mw` at tt was run side by side on 2026-12-20 on this work's first commit and on commit
+6c02a55, each alone on a core, and later on commit 8627298 (its first six minutes beside the first
+commit's run). Each run simulates 69 us; the CPU is `time`'s user time.
+
+| Commit | Circuit and settings | CPU | Per simulated us |
 |---|---|---|---|
-| extracted `integ1`, 5 ns step | 5500 | 6852 | 427 s |
-| schematic `integ1`, 5 ns step | 4569 | 6897 | 317 s |
-| extracted `integ1`, 20 ns step | 5500 | 2737 | 270 s |
+| 33ae5d6 (first) | first cut, schematic `integ1`, 20 ns step, `trtol=1` | 1604 s | 23.2 s |
+| 6c02a55 | repaired blocks, extracted `integ1` with merged fingers, 5 ns step, `xtrtol=7` | 1270 s | 18.4 s |
+| 8627298 | as 6c02a55, loop zero at 63 kHz, KLU | 763 s | 11.1 s |
 
-On an intermediate circuit that still had the first cut's shifters and filter and a schematic
-`integ1` (3365 equations), ngspice's `trtol=1` with XSPICE and a 20 ns step took 381 s for 23.5 us
-with a constant 0.4 W input, and `xtrtol=7` with a 5 ns step 204 s.
-The repaired shifters and filter, the carrier's feed-forward, the bond and metal estimates and the
-extracted integrator added 2100 equations and took back most of that gain, so the 2.5-fold cut of
-the plan is not reached, and the sign-off is over its 150 CPU minutes (both on the pending list).
+The cut is 2.1 times, short of the 2.5 times of the plan (pending list). The last commit adds the
+output clamps of `integ2` (22 devices) to the 8627298 circuit. The first commit ran with a 20 ns
+step, which the design review found not converged (D2).
 
-The table gives each bench's runs in the `.ci/run` of commit 3c0e02b named under Results, with
-the wall time of each run, which is its CPU time within a few percent because every run had a core
-of its own. The runs summed to 805 CPU minutes (`time` reported 804 minutes of user time), and
-`.ci/run` took 115.8 minutes of wall time on 8 cores, of which the sign-off of `signoff/core.toml`
-took 2.5 minutes and the planted faults 3.7 minutes. The changes made after that run (mismatch
-samples in `dc_idle`, overload at tt alone, `tc_search` back on 20 ns steps) take out roughly
-80 CPU minutes. The whole sign-off is far over its 150 CPU minutes and the tone runs are over a
-third of their time-outs (pending list).
+The table gives each bench's runs in the `.ci/run` of commit 8b53499 named under Results, with
+the wall time of each run, which is its CPU time within a few percent because the sign-off ran at
+most eight runs on 8 cores. The runs summed to 300 CPU minutes (`time` reported 312 minutes of
+user time for the whole of `.ci/run`), and `.ci/run` took 44.4 minutes of wall time, of which the
+sign-off of `signoff/core.toml` took about 2 minutes and the planted faults of `signoff/ketlev.toml`
+2.4 minutes. The longest run, 21 minutes, is under a third of its 90-minute time-out. The whole
+sign-off is still twice its 150 CPU minutes (pending list). The last CI run before this work's
+changes to the cost (commit 3c0e02b) took 805 CPU minutes and 115.8 minutes of wall time.
 
 | Bench | Runs | CPU, min | Longest run, min |
 |---|---|---|---|
-| `tone_50mw` | 8 | 288.1 | 45.7 |
-| `tone_400mw` | 4 | 143.2 | 48.9 |
-| `dc_load` (4 corners and 3 mismatch samples) | 7 | 123.1 | 26.7 |
-| `supply_loss` | 4 | 85.0 | 27.1 |
-| `overload` | 4 | 68.2 | 23.1 |
-| `tc_search` (4 corners and 30 mismatch samples) | 34 | 41.3 | 1.5 |
-| `shifter_chain` | 12 | 24.6 | 2.2 |
-| `carrier_duty`, `carrier_wave` | 12 | 13.8 | 2.1 |
-| `startup` | 4 | 6.2 | 1.6 |
-| `mod_logic_filter`, `integ2_step` | 8 | 9.7 | 1.4 |
-| `ota_loop`, `pvcm_loop`, `pvcm_dc` | 20 | 1.8 | 0.3 |
-| Sum | 117 | 805 | |
+| `tone_50mw` | 8 | 125.7 | 21.2 |
+| `tone_400mw` | 4 | 62.6 | 20.2 |
+| `supply_loss` | 4 | 33.5 | 10.0 |
+| `dc_load` | 4 | 30.1 | 10.2 |
+| `tc_search` (4 corners and 30 mismatch samples) | 34 | 10.1 | 0.4 |
+| `shifter_chain` | 8 | 8.6 | 1.2 |
+| `dc_idle` (3 mismatch samples) | 3 | 7.9 | 2.8 |
+| `overload` | 1 | 5.7 | 5.7 |
+| `carrier_duty`, `carrier_wave` | 12 | 9.1 | 1.5 |
+| `mod_logic_filter`, `integ2_step`, `startup` | 12 | 5.7 | 0.7 |
+| `ota_loop`, `pvcm_loop`, `pvcm_dc` | 20 | 0.9 | 0.1 |
+| Sum | 110 | 300 | |

@@ -202,6 +202,15 @@ the run took 204 s with 7034 time points. The whole-driver harness now sets `xtr
 whole-driver bench caps its step at 5 ns, while `tc_search`, which has no bridge, keeps `trtol=1`
 and 20 ns steps.
 
+## Convergence runs stopped at their first step
+
+`make converge` divides each whole-driver bench's maximum step by four. With the print step of
+`.tran` tied to the maximum step, four of the five benches stopped at 13 ps with "Timestep too
+small" on a source node of a gate-driver transistor, with KLU and with ngspice's default solver
+alike, because ngspice takes its first step from the print step and the uic start then met the
+preset bridge gates with a step too short to settle. The decks now keep a 5 ns print step and
+pass the maximum step separately, and all five ran.
+
 ## Loop filter winds up in overload
 
 In `overload` at tt the summing nodes stay between 1.05 and 1.24 V (integ1) and at 0.90 V (integ2)
@@ -240,3 +249,12 @@ HOLD falls, and none after. At ff_cold the matched driver shows a 7.5 mV output 
 the idle window and 3.7 mA. ss_hot and ss_cold show none. The row `idle_edges` counts them. The
 pulses at tt repeat at the clock period, which points at a slow settling of the carrier or of the
 loop filter after the start, but the cause has not been found yet.
+
+Both integrators have no DC path across their capacitors, so any offset at their inputs keeps
+integrating until err crosses the carrier's zero-crossing band and the bridge fires a pulse that
+pays the offset back. An idle driver with an offset therefore fires sparse pulses, and how many
+fall in the window follows the offset and, for very small offsets, round-off: with the loop zero
+at 63 kHz `dc_load` at tt gave 0 edges with a 5 ns step and 12 with 1.25 ns (README). Holding the
+bridge still at zero input would need a dead zone wider than the offset, or integrators that leak
+at DC, and both cost loop gain in the audio band. No design attempt has been made yet, so the row
+stays open.
