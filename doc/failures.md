@@ -207,9 +207,9 @@ and 20 ns steps.
 `make converge` divides each whole-driver bench's maximum step by four. With the print step of
 `.tran` tied to the maximum step, four of the five benches stopped at 13 ps with "Timestep too
 small" on a source node of a gate-driver transistor, with KLU and with ngspice's default solver
-alike, because ngspice takes its first step from the print step and the uic start then met the
-preset bridge gates with a step too short to settle. The decks now keep a 5 ns print step and
-pass the maximum step separately, and all five ran.
+alike. ngspice takes its first step from the print step, and with a 5 ns print step and a
+1.25 ns maximum step the same start ran, so the decks now keep a 5 ns print step and pass the
+maximum step separately, and all five ran. Why the shorter first step fails was not found.
 
 ## Loop filter winds up in overload
 
