@@ -75,7 +75,19 @@ awk '{
     }
     sub(/ \*\*FLOATING$/, "")
     print
-}' integ1_merged.spice > integ1_sim.spice
+}' integ1_merged.spice > integ1_merged_fixed.spice
+
+# Magic lists the coupling capacitors in a different order on each run, with the last digit of
+# some values changed, and that moves the whole driver's round-off. Sort them with their two nodes
+# in order, and keep four digits.
+{
+    grep -v -e "^C" -e "^\.ends" integ1_merged_fixed.spice
+    grep "^C" integ1_merged_fixed.spice \
+        | awk '{ a = $2; b = $3; if (a > b) { t = a; a = b; b = t }; v = $4; sub(/f$/, "", v)
+                 printf "%s %s %.4gf\n", a, b, v }' \
+        | LC_ALL=C sort | awk '{ print "C" NR - 1, $0 }'
+    echo ".ends"
+} > integ1_sim.spice
 grep -q "^\.subckt integ1 " integ1_sim.spice
 echo "core: $(grep -c ' M=' integ1_sim.spice) merged devices in build/core/integ1_sim.spice"
 

@@ -226,12 +226,14 @@ at 25.5 us, with ngspice's default solver).
 The gain of `tone_50mw` at 1.25 ns read 12.13 and 12.09 dB, and `supply_loss` at 1.25 ns read
 1205 mV before the faults, 0.0, 2.7 and 21.2 mV in them and 4537 mV with a leg held, within a few
 millivolts of the 5 ns figures under Results. Most figures moved by less than a tenth of their
-margin. The overshoot at PVDD 5.5 V read 11.1, 11.2, 8.4 and 11.3 % with 5, 2.5, 1.25 and 0.625 ns
+margin. The efficiency moved by 1.0 point, just over a tenth of its 9.6-point margin. The overshoot at PVDD 5.5 V read 11.1, 11.2, 8.4 and 11.3 % with 5, 2.5, 1.25 and 0.625 ns
 steps, a scatter of about 3 points without a trend, which comes from the pulse-width wander after
 the step. The quiescent current and the idle edges moved more: at zero input the bridge fires a
 few pulses of about 15 ns whose number follows round-off, and each adds switching current. The
 5 ns step is therefore not shown converged for those two figures (pending list), and the idle
-edges miss at 1.25 ns. The 0.625 ns step at PVDD 3.0 V was stopped after an hour.
+edges miss at 1.25 ns. The 0.625 ns step at PVDD 3.0 V was stopped after an hour. With the
+output clamps of `integ2` (this commit), the overload recovery read 3.75 us at 1.25 ns, as at 5 ns
+in CI.
 
 ## CPU time
 

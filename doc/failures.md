@@ -92,8 +92,9 @@ at ss_cold and 6.2 and 20.6 % at ff_cold. At PVDD 3.0 V the overshoot fell at ev
 step, not from the first peak. The wander follows round-off: the full `tone_50mw` on the same
 circuit with the KLU solver read 9.3 % at ss_cold and 15.5 % at ff_cold, PVDD 5.5 V, and at tt
 the step read 11.1, 11.2, 8.4 and 11.3 % at PVDD 5.5 V with 5, 2.5, 1.25 and 0.625 ns steps, with
-no trend. The figure therefore carries a scatter of about 3 points at 5.5 V, and the row holds
-with more margin than that at every corner. The lower zero also unwinds the loop filter more slowly: the overload recovery at tt went
+no trend. The figure therefore carries a scatter of about 3 points at 5.5 V at tt. In the CI
+run of commit 8b53499 (with the output clamps of `integ2` below) the row read 6.7 to 22.4 % over
+the four corners and both PVDD, and is met. The lower zero also unwinds the loop filter more slowly: the overload recovery at tt went
 from 8.75 to 11.3 us (see below).
 
 ## Bridge locked in State 1 at ss_cold
@@ -234,7 +235,8 @@ where the loop needs it. integ1 is drawn, so the fix had to come from integ2. Th
 | G | F with wider mirror PMOS | 4.85 us |
 | H | G with onset 0.85 V | 4.25 us |
 
-H is kept: err clips at -0.94 V instead of -1.70 V, and C2 leaves the clip charged against what
+H is kept, and read 3.75 us in the CI run of commit 8b53499: err clips at -0.94 V instead of
+-1.70 V, and C2 leaves the clip charged against what
 integ1's windup adds afterwards, so the output leaves the clip near 25 us without undershoot. The
 loop margin, crossover, 20 kHz loop gain and the clipped summing nodes moved by less than 0.1 deg,
 1 kHz, 0.05 dB and 30 mV at tt, ss_cold and ff_cold. The figure sits near the tool's limits,
