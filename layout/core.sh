@@ -77,15 +77,13 @@ awk '{
     print
 }' integ1_merged.spice > integ1_merged_fixed.spice
 
-# Magic lists the coupling capacitors in a different order on each run, with the last digit of
-# some values changed, and that moves the whole driver's round-off. Sort them with their two nodes
-# in order, and keep four digits.
+# Magic lists the coupling capacitors in a different order on each run, and the order moves the
+# whole driver's round-off, so sort them by their two nodes.
 {
     grep -v -e "^C" -e "^\.ends" integ1_merged_fixed.spice
     grep "^C" integ1_merged_fixed.spice \
-        | awk '{ a = $2; b = $3; if (a > b) { t = a; a = b; b = t }; v = $4; sub(/f$/, "", v)
-                 printf "%s %s %.4gf\n", a, b, v }' \
-        | LC_ALL=C sort | awk '{ print "C" NR - 1, $0 }'
+        | awk '{ a = $2; b = $3; if (a > b) { t = a; a = b; b = t }; print a " " b "\t" $0 }' \
+        | LC_ALL=C sort | cut -f2
     echo ".ends"
 } > integ1_sim.spice
 grep -q "^\.subckt integ1 " integ1_sim.spice

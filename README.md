@@ -90,7 +90,11 @@ are open. Rows that are not met are listed with their reasons in `signoff/pendin
 The small-step overshoot is the output averaged over one carrier period. At PVDD 5.5 V it follows
 the pulse-width wander after the step, which changes with round-off: on the circuit before the
 output clamps of `integ2`, ss_cold read 23.2 % with ngspice's default solver and 9.3 % with KLU,
-and tt read 8.4 to 11.3 % over four step sizes (see the convergence runs below).
+and tt read 8.4 to 11.3 % over four step sizes (see the convergence runs below). The overload
+recovery and the idle edges follow the same wander: two CI runs of one circuit, whose extracted
+capacitors Magic had listed in different orders, read 3.75 and 6.25 us and 34 and 58 edges at
+ff_cold. The extraction is now sorted by node, but Magic can still change the last digit of a value, and
+another machine's floating point may move these figures too.
 
 The drawn integrator passes `signoff/core.toml` (Magic and KLayout DRC with no error, netgen LVS
 match, feedback gain 12.02 to 12.03 dB on the extraction at tt, ss_cold and ff_cold), and its

@@ -212,6 +212,21 @@ alike. ngspice takes its first step from the print step, and with a 5 ns print s
 1.25 ns maximum step the same start ran, so the decks now keep a 5 ns print step and pass the
 maximum step separately, and all five ran. Why the shorter first step fails was not found.
 
+## Figures changed between two runs of the same circuit
+
+Two `.ci/run`s of the same circuits (commits 8b53499 and ef9d2fb) read 3.75 and 6.25 us for the
+overload recovery and 34 and 58 idle edges at ff_cold. Magic listed the drawn integrator's
+coupling capacitors in a different order on each run, with the last digit of some values
+changed, so the matrix was summed in another order, and the runs parted at round-off level at
+14.3 us, when the bridge starts. The pulse-width wander then grew the difference. In the
+6.25 us run the output had settled by 28 us, as in the other, and one excursion of the
+per-period mean to 48 mV at 30.5 us set the figure. `layout/core.sh` now sorts the capacitors by
+their nodes. Magic also changed the last digit of one value in 587 between two extractions, which
+the sort leaves as it is (rounding the values made the sign-off read only 2011 of the 4535 fF of
+wiring, not understood). The figures that follow the wander
+(the overshoot at PVDD 5.5 V, the idle edges, the overload recovery) still depend on round-off,
+so another machine's floating point may move them.
+
 ## Loop filter winds up in overload
 
 In `overload` at tt the summing nodes stay between 1.05 and 1.24 V (integ1) and at 0.90 V (integ2)
