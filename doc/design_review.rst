@@ -186,7 +186,7 @@ whether it runs in CI.
      - ``integ2_step`` (integ1 and integ2 summing nodes with the bridge held clipped), every corner,
        and ``overload`` (recovery time, summing-node range) at tt, in CI. The loop filter still
        wound up until ``integ2`` got output clamps that drive C2 back while the bridge is clipped
-       (3.75 us at tt). The other corners of ``overload`` are on the pending list.
+       (3.75 to 6.25 us at tt over three CI runs whose round-off differed). The other corners of ``overload`` are on the pending list.
    * - D6
      - medium
      - ``supply_loss`` passed with a bridge that never ran, and ``carrier_wave`` with a stopped

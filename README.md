@@ -44,7 +44,7 @@ T0 to T3, TC_CHARGE, TC_RESET and TC_CMP.
 
 ## Results
 
-The figures below come from a fresh-clone run of `.ci/run` on commit 8b53499 on 2026-12-20 (8
+The figures below come from a fresh-clone run of `.ci/run` on commit e52051c on 2026-12-20 (8
 cores, empty HOME), with the same circuits as this commit. Every bench that contains `integ1`
 simulates its extracted layout (capacitance only, parallel fingers merged); the other blocks are
 schematics with estimated wire loads. The real-number model is not built yet, so the model rows
@@ -52,15 +52,15 @@ are open. Rows that are not met are listed with their reasons in `signoff/pendin
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| Quiescent current, zero input | at most 3 mA | 1.19 mA | | | | met |
-| Efficiency at 0.4 W, PVDD 5.0 V | at least 75 % | 84.7 % | 82.5 % | 87.3 % | 87.5 % | met |
-| Load power of the efficiency run | 0.35 to 0.45 W | 0.398 W | 0.398 W | 0.397 W | 0.396 W | met |
-| Gain at 20 kHz and 50 mW, PVDD 3.0 and 5.5 V | 11.5 to 12.5 dB | 12.13, 12.10 dB | 12.13, 12.09 dB | 12.12, 12.09 dB | 12.12, 12.09 dB | met |
-| Output common mode per switching period at 0.4 W | within 100 mV | 15.8 mV | 17.6 mV | 18.3 mV | 18.1 mV | met |
+| Quiescent current, zero input | at most 3 mA | 1.19 mA |  |  |  | met |
+| Efficiency at 0.4 W, PVDD 5.0 V | at least 75 % | 84.7 % | 82.6 % | 87.3 % | 87.4 % | met |
+| Load power of the efficiency run | 0.35 to 0.45 W | 0.398 W | 0.397 W | 0.397 W | 0.397 W | met |
+| Gain at 20 kHz and 50 mW, PVDD 3.0 and 5.5 V | 11.5 to 12.5 dB | 12.13, 12.09 dB | 12.13, 12.09 dB | 12.12, 12.08 dB | 12.12, 12.10 dB | met |
+| Output common mode per switching period at 0.4 W | within 100 mV | 16.3 mV | 17.4 mV | 18.8 mV | 20.0 mV | met |
 | Time constant after the search (extracted `integ1`) | at most 8 % | 3.0 % | 3.4 % | 0.39 % | 3.2 % | met |
 | Time constant, 30 mismatch samples | at most 8 % | 2.4 to 3.3 % | | | | met |
 | Load power at 20 kHz, 0.4 W input (main_typ, main) | 0.35 to 0.45 W | 0.390 W | 0.389 W | 0.389 W | 0.389 W | met |
-| Small-step overshoot, PVDD 3.0 and 5.5 V | at most 25 % | 8.7, 7.4 % | 6.7, 9.5 % | 7.0, 22.4 % | 7.2, 12.0 % | met |
+| Small-step overshoot, PVDD 3.0 and 5.5 V | at most 25 % | 8.7, 7.4 % | 7.1, 9.5 % | 6.2, 36.4 % | 5.5, 13.3 % | missed at ss_cold, PVDD 5.5 V |
 | Differential phase margin, worst amplifier | at least 60 deg | 72.9 deg | 74.4 deg | 71.8 deg | 68.1 deg | met |
 | Common-mode phase margin, worst amplifier | at least 45 deg | 62.2 deg | 67.7 deg | 74.5 deg | 58.1 deg | met |
 | Class-D loop margin and crossover (AC estimate, 40 ns delay) | at least 60 deg; 250 to 400 kHz | 68.8 deg; 286 to 305 kHz | 68.9 deg; 284 to 303 kHz | 69.8 deg; 284 to 303 kHz | 67.1 deg; 290 to 309 kHz | met |
@@ -69,12 +69,12 @@ are open. Rows that are not met are listed with their reasons in `signoff/pendin
 | Start-up to settled PVCM and common modes | at most 500 us | 20.0 us | 22.5 us | 20.2 us | 18.5 us | met |
 | Search logic testbench failures, unknown outputs after reset | 0 | 0, 0 | | | | met |
 | Setup and hold slack, 5 % derate; routing violations | at least 0 ns; 0 | 298.08, 0.16 ns; 0 | | | | met |
-| Differential output, VDD late, VDDA lost, VDD sagged with a leg high | at most 50 mV | 0.0, 2.7, 21.2 mV | 0.0, 3.4, 13.4 mV | 0.0, 4.2, 3.6 mV | 0.0, 2.3, 34.5 mV | met |
-| Output before the supply faults, 0.3 V in; output with a leg held | 900 to 1500 mV; at least 2700 mV | 1199, 4537 mV | 1203, 4439 mV | 1193, 4592 mV | 1206, 4605 mV | met |
-| Bridge edges in 10 us at zero input, matched driver | 0 | 0 | 0 | 30 | 34 | missed at ss_cold and ff_cold |
-| Quiescent current, three mismatch samples | at most 3 mA | 1.59, 2.23, 1.51 mA | | | | met |
-| Output offset before any trim, matched driver; three mismatch samples | reported | 0.0 mV; -10.3, 4.8, 10.4 mV | 0.0 mV | -3.7 mV | -0.5 mV | reported |
-| Recovery after a 6 dB overdrive | at most 5 us | 3.75 us | | | | met |
+| Differential output, VDD late, VDDA lost, VDD sagged with a leg high | at most 50 mV | 0.0, 2.7, 21.1 mV | 0.0, 3.4, 13.4 mV | 0.0, 4.2, 3.6 mV | 0.0, 2.3, 34.4 mV | met |
+| Output before the supply faults, 0.3 V in; output with a leg held | 900 to 1500 mV; at least 2700 mV | 1199, 4537 mV | 1203, 4439 mV | 1196, 4592 mV | 1206, 4605 mV | met |
+| Bridge edges in 10 us at zero input, matched driver | 0 | 0 | 0 | 30 | 58 | missed at ss_cold and ff_cold |
+| Quiescent current, three mismatch samples | at most 3 mA | 1.59, 2.25, 1.54 mA | | | | met |
+| Output offset before any trim, matched driver; three mismatch samples | reported | 0.0 mV; -10.3, 4.8, 8.9 mV | 0.0 mV | -3.7 mV | -0.5 mV | reported |
+| Recovery after a 6 dB overdrive | at most 5 us | 4.25 us | | | | met |
 | Summing nodes in the overdrive | 0.85 to 1.35 V | 0.92 to 1.24 V | | | | met |
 | Level shifter output with its input low, PVDD 3.0 and 5.5 V | at most 0.5 V | 0.05, 0.11 V | 0.06, 0.11 V | 0.05, 0.10 V | 0.05, 0.10 V | met |
 | VDD detector margin, PVDD 3.0 and 5.5 V | at least 0 mV | 100, 193 mV | 100, 198 mV | 97, 190 mV | 102, 193 mV | met |
@@ -88,12 +88,13 @@ are open. Rows that are not met are listed with their reasons in `signoff/pendin
 | Area of the drawn first integrator | reported | 107,372 um2 | | | | reported |
 
 The small-step overshoot is the output averaged over one carrier period. At PVDD 5.5 V it follows
-the pulse-width wander after the step, which changes with round-off: on the circuit before the
-output clamps of `integ2`, ss_cold read 23.2 % with ngspice's default solver and 9.3 % with KLU,
-and tt read 8.4 to 11.3 % over four step sizes (see the convergence runs below). The overload
-recovery and the idle edges follow the same wander: two CI runs of one circuit, whose extracted
-capacitors Magic had listed in different orders, read 3.75 and 6.25 us and 34 and 58 edges at
-ff_cold. The extraction is now sorted by node, but Magic can still change the last digit of a value, and
+the pulse-width wander after the step, which changes with round-off: at ss_cold the same circuit
+read 36.4 % here and 22.4 % in the CI run of commit 8b53499, whose extracted capacitors Magic had
+listed in another order. Before the output clamps of `integ2`, ss_cold read 23.2 % with ngspice's
+default solver and 9.3 % with KLU, and tt read 8.4 to 11.3 % over four step sizes (see the
+convergence runs below). The overload recovery and the idle edges follow the same wander: the
+CI runs of commits 8b53499, ef9d2fb and e52051c read 3.75, 6.25 and 4.25 us and 34, 58 and 58
+edges at ff_cold. The extraction is now sorted by node, but Magic can still change the last digit of a value, and
 another machine's floating point may move these figures too.
 
 The drawn integrator passes `signoff/core.toml` (Magic and KLayout DRC with no error, netgen LVS
@@ -262,26 +263,26 @@ The cut is 2.1 times, short of the 2.5 times of the plan (pending list). The las
 output clamps of `integ2` (22 devices) to the 8627298 circuit. The first commit ran with a 20 ns
 step, which the design review found not converged (D2).
 
-The table gives each bench's runs in the `.ci/run` of commit 8b53499 named under Results, with
+The table gives each bench's runs in the `.ci/run` of commit e52051c named under Results, with
 the wall time of each run, which is its CPU time within a few percent because the sign-off ran at
-most eight runs on 8 cores. The runs summed to 300 CPU minutes (`time` reported 312 minutes of
-user time for the whole of `.ci/run`), and `.ci/run` took 44.4 minutes of wall time, of which the
+most eight runs on 8 cores. The runs summed to 298 CPU minutes (`time` reported 311 minutes of
+user time for the whole of `.ci/run`), and `.ci/run` took 43.6 minutes of wall time, of which the
 sign-off of `signoff/core.toml` took about 2 minutes and the planted faults of `signoff/ketlev.toml`
-2.4 minutes. The longest run, 21 minutes, is under a third of its 90-minute time-out. The whole
+about 2 minutes. The longest run, 21 minutes, is under a third of its 90-minute time-out. The whole
 sign-off is still twice its 150 CPU minutes (pending list). The last CI run before this work's
 changes to the cost (commit 3c0e02b) took 805 CPU minutes and 115.8 minutes of wall time.
 
 | Bench | Runs | CPU, min | Longest run, min |
 |---|---|---|---|
-| `tone_50mw` | 8 | 125.7 | 21.2 |
-| `tone_400mw` | 4 | 62.6 | 20.2 |
-| `supply_loss` | 4 | 33.5 | 10.0 |
-| `dc_load` | 4 | 30.1 | 10.2 |
-| `tc_search` (4 corners and 30 mismatch samples) | 34 | 10.1 | 0.4 |
-| `shifter_chain` | 8 | 8.6 | 1.2 |
-| `dc_idle` (3 mismatch samples) | 3 | 7.9 | 2.8 |
-| `overload` | 1 | 5.7 | 5.7 |
-| `carrier_duty`, `carrier_wave` | 12 | 9.1 | 1.5 |
-| `mod_logic_filter`, `integ2_step`, `startup` | 12 | 5.7 | 0.7 |
-| `ota_loop`, `pvcm_loop`, `pvcm_dc` | 20 | 0.9 | 0.1 |
-| Sum | 110 | 300 | |
+| `tone_50mw` | 8 | 123.8 | 21.2 |
+| `tone_400mw` | 4 | 60.3 | 20.1 |
+| `supply_loss` | 4 | 33.5 | 10.1 |
+| `dc_load` | 4 | 30.2 | 10.3 |
+| `tc_search` (4 corners and 30 mismatch samples) | 34 | 11.0 | 0.4 |
+| `shifter_chain` | 8 | 9.7 | 1.4 |
+| `dc_idle` (3 mismatch samples) | 3 | 7.9 | 2.7 |
+| `overload` | 1 | 5.6 | 5.6 |
+| `carrier_duty`, `carrier_wave` | 12 | 8.9 | 1.3 |
+| `mod_logic_filter`, `integ2_step`, `startup` | 12 | 6.4 | 0.9 |
+| `ota_loop`, `pvcm_loop`, `pvcm_dc` | 20 | 1.0 | 0.2 |
+| Sum | 110 | 298 | |

@@ -94,7 +94,9 @@ circuit with the KLU solver read 9.3 % at ss_cold and 15.5 % at ff_cold, PVDD 5.
 the step read 11.1, 11.2, 8.4 and 11.3 % at PVDD 5.5 V with 5, 2.5, 1.25 and 0.625 ns steps, with
 no trend. The figure therefore carries a scatter of about 3 points at 5.5 V at tt. In the CI
 run of commit 8b53499 (with the output clamps of `integ2` below) the row read 6.7 to 22.4 % over
-the four corners and both PVDD, and is met. The lower zero also unwinds the loop filter more slowly: the overload recovery at tt went
+the four corners and both PVDD, but in the run of commit e52051c, with the extracted capacitors
+in another order, ss_cold at PVDD 5.5 V read 36.4 %, so the row stays open. Every other corner
+and PVDD read 5.5 to 13.3 %. The wander at ss_cold and 5.5 V is the next thing to find. The lower zero also unwinds the loop filter more slowly: the overload recovery at tt went
 from 8.75 to 11.3 us (see below).
 
 ## Bridge locked in State 1 at ss_cold
@@ -250,7 +252,8 @@ where the loop needs it. integ1 is drawn, so the fix had to come from integ2. Th
 | G | F with wider mirror PMOS | 4.85 us |
 | H | G with onset 0.85 V | 4.25 us |
 
-H is kept, and read 3.75 us in the CI run of commit 8b53499: err clips at -0.94 V instead of
+H is kept, and read 3.75, 6.25 and 4.25 us in the CI runs of commits 8b53499, ef9d2fb and
+e52051c (see the next section): err clips at -0.94 V instead of
 -1.70 V, and C2 leaves the clip charged against what
 integ1's windup adds afterwards, so the output leaves the clip near 25 us without undershoot. The
 loop margin, crossover, 20 kHz loop gain and the clipped summing nodes moved by less than 0.1 deg,
