@@ -2,10 +2,8 @@
 
 .subckt cap_bank TOP BOT T0 T1 T2 T3 VDD VSS unit=15.66
 
-* The drawn integ1 extracts about 6.7 % more capacitance per unit than a bare 15.66 um MIM
-* (fringe and wiring). Banks that are not drawn yet pass unit = 16.18 um, which adds that as an
-* estimate, so the replica and the carrier track the drawn integrator (integ2 passes 1.5 times
-* that area).
+* A bare 15.66 um unit is 0.5 pF. The drawn integ1 passes a smaller unit, which comes to 0.5 pF
+* with the fringe and wiring capacitance that its extraction adds.
 
 * Low-Vt switches are used because TOP rests near 0.9 V, where a standard
 * transmission gate on 1.62 V at ss, -40 C exceeds 400 kohm.

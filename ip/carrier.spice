@@ -66,8 +66,8 @@ XSWP SP CLKREF STEER VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=
 
 * integrator
 XINT SP SN TRIP TRIN VCM IB1 VDDA VSS ota
-XBP SP TRIN T0 T1 T2 T3 VDD VSS cap_bank unit=16.18
-XBN SN TRIP T0 T1 T2 T3 VDD VSS cap_bank unit=16.18
+XBP SP TRIN T0 T1 T2 T3 VDD VSS cap_bank unit=15.66 ; 0.5 pF units, as the drawn ones with their fringe
+XBN SN TRIP T0 T1 T2 T3 VDD VSS cap_bank unit=15.66
 
 * centring servo
 * A second integrator holds the triangle's mean at zero whatever the CLK duty, and also sets the

@@ -24,8 +24,8 @@ XFN4 FN3 SN VSS sky130_fd_pr__res_high_po w=0.35 l=90.4
 XDN1 VSS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=90.4
 
 * integrating banks, TOP on the summing nodes
-XCP SP OUTP T0 T1 T2 T3 VDD VSS cap_bank
-XCN SN OUTN T0 T1 T2 T3 VDD VSS cap_bank
+XCP SP OUTP T0 T1 T2 T3 VDD VSS cap_bank unit=15.22 ; drawn unit, 0.5 pF with its extracted fringe
+XCN SN OUTN T0 T1 T2 T3 VDD VSS cap_bank unit=15.22
 
 * reset gates across the banks
 XRI RSTB RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum inverter

@@ -50,9 +50,10 @@ XFP ZP OUTP sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 XFN ZN OUTN sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 
 * banks in series with Rz, TOP on the summing nodes
-* Units of 19.82 um give 1.5 times the integ1 bank, so the search sets both with one code.
-XCP SP ZP T0 T1 T2 T3 VDD VSS cap_bank unit=19.82
-XCN SN ZN T0 T1 T2 T3 VDD VSS cap_bank unit=19.82
+* Units of 19.18 um have 1.5 times the area of a 0.5 pF unit, so the search sets both
+* integrators with one code.
+XCP SP ZP T0 T1 T2 T3 VDD VSS cap_bank unit=19.18
+XCN SN ZN T0 T1 T2 T3 VDD VSS cap_bank unit=19.18
 
 * reset gates from the summing nodes to the outputs
 XRI RSTB RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum inverter

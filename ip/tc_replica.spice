@@ -28,7 +28,7 @@ XRS2P SHORT RESETB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24
 XSR X SHORT VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * timing capacitor
-XBANK X VSS T0 T1 T2 T3 VDD VSS cap_bank unit=16.18
+XBANK X VSS T0 T1 T2 T3 VDD VSS cap_bank unit=15.66 ; 0.5 pF units, as the drawn ones with their fringe
 
 * threshold divider
 * The threshold is 0.621 of VREF, where a replica time constant sits half a

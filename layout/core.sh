@@ -45,15 +45,21 @@ test -s integ1_lvs.spice
 test -s integ1_pex.spice
 
 # Each bank sits in a ring of 29 shorted dummy units on its bottom plate, which the schematic
-# does not list, so the schematic for netgen gets them added.
+# does not list, so the schematic for netgen gets them added. Netgen flattens cap_bank with its
+# default unit and drops the unit that integ1 passes, so that unit is made the default here.
 echo "core: netgen LVS"
+size=$(sed -n 's/^XCP .* cap_bank unit=\([0-9.]*\).*$/\1/p' "$root/ip/integ1.spice")
+test -n "$size"
 dummies=$(for side in P N; do
     for unit in $(seq 29); do
-        echo "XD${side}$unit OUT$side OUT$side sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66"
+        echo "XD${side}$unit OUT$side OUT$side sky130_fd_pr__cap_mim_m3_1 w=$size l=$size"
     done
 done)
 cat "$root/ip/ota.spice" "$root/ip/cap_bank.spice" "$root/ip/integ1.spice" \
-    | awk -v extra="$dummies" '/^\.ends integ1/ {print extra} {print}' > integ1_schematic.spice
+    | awk -v extra="$dummies" -v size="$size" '
+        /^\.subckt cap_bank / { sub(/unit=[0-9.]+/, "unit=" size) }
+        /^\.ends integ1/ { print extra }
+        { print }' > integ1_schematic.spice
 netgen -batch lvs "integ1_lvs.spice integ1" "integ1_schematic.spice integ1" \
     "$root/layout/lvs_setup.tcl" lvs.out > netgen.log 2>&1
 if ! grep -q "Circuits match uniquely" lvs.out || grep -q "Property errors" lvs.out; then

@@ -292,8 +292,10 @@ set capx 2.0
 # Each bank is an 8 by 4 array of units placed about a common centroid inside a ring of
 # shorted dummy units: F fixed, 3 to 0 the switched bits, D an inner dummy. Rows are 3 um
 # apart to leave room for the vias that lift each top plate to its group's metal 5 line.
-set unit 15.66
-set pitch 18.72
+# A unit is drawn smaller than the 15.66 um of a bare 0.5 pF MIM, because the extraction adds
+# about 28 fF of fringe and wiring to each one. The schematic of integ1 passes the same size.
+set unit 15.22
+set pitch [expr {$unit + 3.06}]
 set bank_gap 3.0
 set bank_map {
     {F F F 3 3 F F F}

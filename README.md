@@ -45,10 +45,14 @@ T0 to T3, TC_CHARGE, TC_RESET and TC_CMP.
 ## Results
 
 The figures below come from a fresh-clone run of `.ci/run` on commit e52051c on 2026-12-20 (8
-cores, empty HOME), with the same circuits as this commit. Every bench that contains `integ1`
-simulates its extracted layout (capacitance only, parallel fingers merged); the other blocks are
-schematics with estimated wire loads. The real-number model is not built yet, so the model rows
-are open. Rows that are not met are listed with their reasons in `signoff/pending`.
+cores, empty HOME), whose circuits differ from this commit's only in the size of the bank units.
+The rows of `tc_search`, `ota_loop`, `startup`, `carrier_wave`, `carrier_duty` and `integ2_step`
+and the area were run again on the resized units with `signoff sim`, outside CI on 2026-12-20, and
+show those figures. The whole-driver rows were not run again and still show the old units. Every
+bench that contains `integ1` simulates its extracted layout (capacitance only, parallel fingers
+merged); the other blocks are schematics with estimated wire loads. The real-number model is not
+built yet, so the model rows are open. Rows that are not met are listed with their reasons in
+`signoff/pending`.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
@@ -57,14 +61,14 @@ are open. Rows that are not met are listed with their reasons in `signoff/pendin
 | Load power of the efficiency run | 0.35 to 0.45 W | 0.398 W | 0.397 W | 0.397 W | 0.397 W | met |
 | Gain at 20 kHz and 50 mW, PVDD 3.0 and 5.5 V | 11.5 to 12.5 dB | 12.13, 12.09 dB | 12.13, 12.09 dB | 12.12, 12.08 dB | 12.12, 12.10 dB | met |
 | Output common mode per switching period at 0.4 W | within 100 mV | 16.3 mV | 17.4 mV | 18.8 mV | 20.0 mV | met |
-| Time constant after the search (extracted `integ1`) | at most 8 % | 3.0 % | 3.4 % | 0.39 % | 3.2 % | met |
-| Time constant, 30 mismatch samples | at most 8 % | 2.4 to 3.3 % | | | | met |
+| Time constant after the search (extracted `integ1`) | at most 8 % | 2.0 % | 4.2 % | 1.1 % | 1.2 % | met |
+| Time constant, 30 mismatch samples | at most 8 % | 1.5 to 2.6 % | | | | met |
 | Load power at 20 kHz, 0.4 W input (main_typ, main) | 0.35 to 0.45 W | 0.390 W | 0.389 W | 0.389 W | 0.389 W | met |
 | Small-step overshoot, PVDD 3.0 and 5.5 V | at most 25 % | 8.7, 7.4 % | 7.1, 9.5 % | 6.2, 36.4 % | 5.5, 13.3 % | missed at ss_cold, PVDD 5.5 V |
 | Differential phase margin, worst amplifier | at least 60 deg | 72.9 deg | 74.4 deg | 71.8 deg | 68.1 deg | met |
 | Common-mode phase margin, worst amplifier | at least 45 deg | 62.2 deg | 67.7 deg | 74.5 deg | 58.1 deg | met |
-| Class-D loop margin and crossover (AC estimate, 40 ns delay) | at least 60 deg; 250 to 400 kHz | 68.8 deg; 286 to 305 kHz | 68.9 deg; 284 to 303 kHz | 69.8 deg; 284 to 303 kHz | 67.1 deg; 290 to 309 kHz | met |
-| Class-D loop gain at 20 kHz (AC estimate) | at least 30 dB | 32.7 dB | 30.6 dB | 31.3 dB | 34.9 dB | met |
+| Class-D loop margin and crossover (AC estimate, 40 ns delay) | at least 60 deg; 250 to 400 kHz | 68.1 deg; 287 to 306 kHz | 68.3 deg; 284 to 303 kHz | 69.2 deg; 285 to 304 kHz | 66.2 deg; 291 to 310 kHz | met |
+| Class-D loop gain at 20 kHz (AC estimate) | at least 30 dB | 33.2 dB | 31.1 dB | 31.8 dB | 35.5 dB | met |
 | PVCM buffer phase margin, PVDD 3.0 and 5.5 V | at least 45 deg | 88.3, 77.3 deg | 88.7, 69.0 deg | 88.1, 81.0 deg | 88.2, 78.1 deg | met |
 | Start-up to settled PVCM and common modes | at most 500 us | 20.0 us | 22.5 us | 20.2 us | 18.5 us | met |
 | Search logic testbench failures, unknown outputs after reset | 0 | 0, 0 | | | | met |
@@ -80,12 +84,12 @@ are open. Rows that are not met are listed with their reasons in `signoff/pendin
 | VDD detector margin, PVDD 3.0 and 5.5 V | at least 0 mV | 100, 193 mV | 100, 198 mV | 97, 190 mV | 102, 193 mV | met |
 | Filter output for a 3.5 ns pulse; width of 9 and 20 ns pulses | at most 0.5 V; within 1 ns | 1.1 mV; 9.22, 20.26 ns | 1.3 mV; 9.24, 20.45 ns | 0.9 mV; 9.04, 20.22 ns | 0.8 mV; 9.14, 20.14 ns | met |
 | Filter width of a 5 ns pulse | 4 to 6 ns | dropped | dropped | dropped | 5.01 ns | missed |
-| Carrier peak over PVDD/10 at code 6, PVDD 3.0 and 5.5 V | 0.65 to 1.45 | 0.97, 0.97 | 0.69, 0.68 | 0.76, 0.76 | 1.32, 1.32 | met |
-| Carrier centre at CLK duty 45 and 55 % | within 20 mV | -0.18, 0.26 mV | -0.89, 1.10 mV | -0.36, 0.49 mV | -0.08, 0.17 mV | met |
-| Summing nodes with the bridge held clipped (integ1, integ2) | 0.85 to 1.35 V | 1.18 to 1.24, 0.91 to 0.97 V | 1.15 to 1.24, 0.92 to 0.95 V | 1.10 to 1.33, 0.87 to 0.93 V | 1.18 to 1.25, 0.92 to 1.02 V | met |
+| Carrier peak over PVDD/10 at code 6, PVDD 3.0 and 5.5 V | 0.65 to 1.45 | 1.04, 1.03 | 0.74, 0.72 | 0.82, 0.82 | 1.42, 1.42 | met |
+| Carrier centre at CLK duty 45 and 55 % | within 20 mV | -0.19, 0.28 mV | -1.00, 1.24 mV | -0.43, 0.57 mV | -0.08, 0.20 mV | met |
+| Summing nodes with the bridge held clipped (integ1, integ2) | 0.85 to 1.35 V | 1.18 to 1.24, 0.91 to 0.97 V | 1.16 to 1.24, 0.92 to 0.95 V | 1.10 to 1.33, 0.87 to 0.93 V | 1.18 to 1.25, 0.92 to 1.02 V | met |
 | PVCM while sourcing 20 mA, PVDD 3.0 and 5.5 V | within 20 mV | -22.6, -14.7 mV | -28.4, -19.0 mV | -18.5, -11.2 mV | -18.9, -11.8 mV | missed at PVDD 3.0, tt and ss_hot |
 | Output power at 1 % THD+N, THD+N at 0.1 W, model agreement | | | | | | not built |
-| Area of the drawn first integrator | reported | 107,372 um2 | | | | reported |
+| Area of the drawn first integrator | reported | 104,730 um2 | | | | reported |
 
 The small-step overshoot is the output averaged over one carrier period. At PVDD 5.5 V it follows
 the pulse-width wander after the step, which changes with round-off: at ss_cold the same circuit
@@ -98,7 +102,7 @@ edges at ff_cold. The extraction is now sorted by node, but Magic can still chan
 another machine's floating point may move these figures too.
 
 The drawn integrator passes `signoff/core.toml` (Magic and KLayout DRC with no error, netgen LVS
-match, feedback gain 12.02 to 12.03 dB on the extraction at tt, ss_cold and ff_cold), and its
+match, feedback gain 12.01 to 12.02 dB on the extraction at tt, ss_cold and ff_cold), and its
 planted layout fault is caught by LVS.
 
 ## Setting up
@@ -176,10 +180,12 @@ the reason for each.
 | `tc_search` | `rtl/tc_search.sv` | four-step successive-approximation search of the banks' code |
 
 The first integrator is drawn (`doc/integ1_layout.png`, made by `layout/snapshot.py` from the GDS
-that `layout/core.sh` writes). It is 408.5 um by 262.9 um. Every bench of `signoff/ketlev.toml`
+that `layout/core.sh` writes). It is 402.5 um by 260.2 um. Every bench of `signoff/ketlev.toml`
 that contains `integ1`, the whole-driver benches and `tc_search` among them, simulates its
-capacitance-only extraction. The other banks take a unit of 16.18 um in place of 15.66 um, an
-estimate of the fringe and wiring capacitance that the extraction adds to each drawn unit.
+capacitance-only extraction. Its bank units are drawn at 15.22 um, and with the fringe and wiring
+capacitance that the extraction adds (about 28 fF) each comes to the 0.5 pF of a bare 15.66 um
+MIM. The banks that are not drawn take 15.66 um, and those of `integ2` 19.18 um, 1.5 times the
+area.
 
 ## Search timing
 

@@ -193,6 +193,29 @@ per drawn unit than the bare MIM, and the replica's schematic bank did not have 
 not drawn yet now use a unit of 16.18 um as an estimate of the drawn unit with its fringe, and the
 error after the search is at most 3.6 %.
 
+The estimate put every bank 6.7 % above the design's 0.5 pF per unit, so the search's range moved
+up and `tc_search` ended at code 0, the end of the range, at ss_hot. The drawn unit is now
+15.22 um. The extracted capacitance between each bank's top-plate nets and its bottom plate adds
+27.5 fF per unit on the P side and 28.1 fF on the N side (5.8 and 5.9 % of the drawn MIM), which
+brings a unit to 502 and 503 fF against 502 fF for a bare 15.66 um MIM. The same sum on the
+15.66 um layout gave 5.7 and 5.8 %, less than the 6.7 % of the estimate. The replica and the
+carrier are back at 15.66 um, and `integ2` takes 19.18 um, 1.5 times that area.
+
+`tc_search` read as follows in `signoff sim` runs of 2026-12-20 outside CI, before and after the
+change.
+
+| Corner | Code before | Error before | Code after | Error after |
+|---|---|---|---|---|
+| tt | 5 | 3.0 % | 6 | 2.0 % |
+| ss_hot | 0 | 3.4 % | 1 | 4.2 % |
+| ss_cold | 1 | 0.39 % | 2 | 1.1 % |
+| ff_cold | 12 | 3.2 % | 13 | 1.2 % |
+
+The 30 mismatch samples at tt found code 6 in every sample, with errors of 1.5 to 2.6 %. The
+error at ss_hot grew from 3.4 to 4.2 %. The search now stops there at code 1, one code above the
+end of the range, and `integ1` reads 4.2 % long at that code. The carrier's peak at the fixed
+code 6 of its bench rose by about 7 %, to 1.42 times PVDD/10 at ff_cold against a limit of 1.45.
+
 ## Whole-driver runs spent half their time at trtol = 1
 
 A 23.5 us run of the whole driver at tt with a constant 0.4 W input took 381 s, 63542 iterations
