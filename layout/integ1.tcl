@@ -216,12 +216,14 @@ mos XA_XMC1 sky130_fd_pr__nfet_01v8 8 0.5 2 CMB CMS CTAIL VSS
 mos XA_XMC2 sky130_fd_pr__nfet_01v8 8 0.5 2 CMR VCM CTAIL VSS
 
 # place reset gates and clamps
+set reset_left $cursor
 mos XRI sky130_fd_pr__nfet_01v8 0.42 0.15 1 RSTB RST VSS VSS
 mos XRIP sky130_fd_pr__pfet_01v8 0.84 0.15 1 RSTB RST VDD VDD
 mos XSNP sky130_fd_pr__nfet_01v8_lvt 1 0.15 1 SP RST OUTP VSS
 mos XSPP sky130_fd_pr__pfet_01v8_lvt 4 0.35 1 SP RSTB OUTP VDD
 mos XSNN sky130_fd_pr__nfet_01v8_lvt 1 0.15 1 SN RST OUTN VSS
 mos XSPN sky130_fd_pr__pfet_01v8_lvt 4 0.35 1 SN RSTB OUTN VDD
+set reset_right [expr {$cursor - $row_gap}]
 mos XKS sky130_fd_pr__pfet_01v8 48 0.35 12 SP OUTP SN VDDA
 mos XKT sky130_fd_pr__pfet_01v8 48 0.35 12 SN OUTN SP VDDA
 
@@ -614,8 +616,16 @@ proc pack {keys first} {
     }
     return [llength $ends]
 }
+# The reset nets get the two tracks nearest the upper row, each across the whole reset group,
+# so that the stubs of both sides cross them alike and no summing-node or output track runs
+# beside them.
+foreach net {RST RSTB} {
+    dict lappend spans $net,upper $reset_left $reset_right
+}
 set track_of [dict create]
-set upper_tracks [pack [dict keys $spans *,upper] 0]
+set reset_tracks [pack {RST,upper RSTB,upper} 0]
+set others [lsearch -all -inline -not -regexp [dict keys $spans *,upper] {^RSTB?,}]
+set upper_tracks [expr {$reset_tracks + [pack $others $reset_tracks]}]
 set lower_tracks [pack [dict keys $spans *,lower] $upper_tracks]
 set tracks [expr {$upper_tracks + $lower_tracks}]
 if {$tracks > $max_tracks} {error "the channel needs $tracks tracks, more than $max_tracks"}
@@ -658,8 +668,8 @@ foreach net {INP INN FBP FBN OUTP OUTN VCM IB RST T0 T1 T2 T3 VDDA VDD VSS} {
     incr index
 }
 
-# label the summing nodes, which benches probe, without making them ports
-foreach net {SP SN} {
+# label the summing nodes and the reset inverter's output without making them ports
+foreach net {SP SN RSTB} {
     set key [expr {[dict exists $spans $net,upper] ? "$net,upper" : "$net,lower"}]
     set a [tcl::mathfunc::min {*}[dict get $spans $key]]
     set y [track_y [dict get $track_of $key]]

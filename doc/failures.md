@@ -301,3 +301,51 @@ at 63 kHz `dc_load` at tt gave 0 edges with a 5 ns step and 12 with 1.25 ns (REA
 bridge still at zero input would need a dead zone wider than the offset, or integrators that leak
 at DC, and both cost loop gain in the audio band. No design attempt has been made yet, so the row
 stays open.
+
+## Drawn integrator left off zero after reset
+
+With the drawn `integ1` in the whole driver at zero input, the differential output of integ1 is
+left at 1.15 mV at tt after HOLD is released at 13.5 us. integ2 then ramps err at 0.36 mV/us, and
+the bridge fires one pulse at 29.78 us. With the schematic `integ1` in the same deck the output
+stays at 0.00 mV, so the residue comes from the extracted capacitance.
+
+The reset nets were suspected first. RST and RSTB ran on channel tracks beside OUTN, SN and OUTP,
+and so coupled unequally into the two sides. They now have the two tracks nearest the upper row,
+each drawn across the whole reset group, and RSTB is labelled so that the extraction names it.
+The couplings in fF, from the simulation netlist of `layout/core.sh`:
+
+| Net | SP | SN | OUTP | OUTN |
+|---|---|---|---|---|
+| RST, before | 0.131 | 0.046 | 0.370 | 1.585 |
+| RST, after | 0.132 | 0.122 | 0.340 | 0.338 |
+| RSTB, before | 0.372 | 1.930 | 2.217 | 0.635 |
+| RSTB, after | 0.199 | 0.207 | 0.506 | 0.494 |
+
+Neither net couples to FBP, FBN or the feedback taps. The channel now uses all 30 of its tracks.
+
+The residue did not move. The output is still 1.15 mV after 16 us and the pulse still falls at
+29.78 us. Copies of the tt run with parts of the extracted capacitance of `integ1` removed or
+changed show where the residue comes from:
+
+| Extracted capacitance in integ1 | Output at 19 us |
+|---|---|
+| all | 1.15 mV |
+| none | 0.06 mV |
+| all except on SP and SN | 0.96 mV |
+| all except on OUTP and OUTN | 0.51 mV |
+| only on SP, SN, OUTP and OUTN | 0.35 mV |
+| all, with SP to OUTN and SN to OUTP set to their mean | 0.51 mV |
+
+The left-edge rule gives the P and N nets different neighbours. The largest single difference is
+29.9 fF from SP to OUTN against 6.5 fF from SN to OUTP, because the OUTN track runs beside the SP
+track for about 350 um. The internal nodes of the amplifier and the switched groups of the banks
+are loaded unequally as well. Tracks in the mirrored order OUTN, SP, SN, OUTP brought the cross
+terms to 29.8 and 27.9 fF, but they moved the other couplings and the output rose to 1.62 mV, so
+that order was not kept. A fix needs a channel in which each P net and its N partner have mirrored
+neighbours over the same length, and it has not been drawn yet.
+
+The figures come from `signoff sim` runs of a probe of the whole driver at zero input on
+2026-12-20, outside CI, and from ngspice runs of copies of the tt folder to 20 us. With the new
+reset tracks, ss_cold fires two H and two L pulses, the first at 15.78 us and exactly 5.0 ns wide,
+and ff_cold fires seven of each from 21.26 us on, after its output settles at -0.39 mV. These two
+corners were not run before the change.
