@@ -99,6 +99,31 @@ in another order, ss_cold at PVDD 5.5 V read 36.4 %, so the row stays open. Ever
 and PVDD read 5.5 to 13.3 %. The wander at ss_cold and 5.5 V is the next thing to find. The lower zero also unwinds the loop filter more slowly: the overload recovery at tt went
 from 8.75 to 11.3 us (see below).
 
+Attempt 4 found the wander in the simulator's tolerances. The sign-off had run with a 1 nA
+current floor and a 0.1 fC charge floor (`abstol=1e-9 chgtol=1e-13`) to save CPU time. The
+comparators' internal nodes hold charges well under 0.1 fC, so their error no longer limited
+the step, and at a carrier zero crossing one comparator could switch within a single 5 ns step
+while its twin, whose input was a fraction of a millivolt behind, stayed put until the next
+one. The pair then gave a State 1 or State 2 pulse of one or two steps that the real circuit
+does not make. A 26 us copy of `tone_50mw` at ss_cold, PVDD 5.0 V read 34.9 % with the floors,
+21.5 % with a 2.5 ns step, 8.2 % with a 1.25 ns step and 3.9 % with the default tolerances at
+5 ns (`signoff sim` runs of 2026-12-20 outside CI, on commit a439f58). The sign-off now keeps
+ngspice's default `abstol` and `chgtol`. With them the same copy read, at 5 ns and 1.25 ns:
+
+| Corner, PVDD | 5 ns | 1.25 ns |
+|---|---|---|
+| tt, 3.0 V | 9.2 % | 6.2 % |
+| tt, 5.5 V | 10.8 % | 6.9 % |
+| ss_hot, 3.0 V | 5.3 % | 5.3 % |
+| ss_hot, 5.5 V | 8.0 % | not run |
+| ss_cold, 3.0 V | 8.2 % | 6.7 % |
+| ss_cold, 5.5 V | 10.1 % | 8.4 % |
+| ff_cold, 3.0 V | 6.7 % | not run |
+| ff_cold, 5.5 V | 7.6 % | not run |
+
+The figure still moves by up to 4 points with the step, more than a tenth of its margin, so
+`converge` stays open, but every corner is now under half the 25 % limit.
+
 ## Bridge locked in State 1 at ss_cold
 
 In the first CI run at ss_cold the bridge went to State 1 as soon as the 0.4 W input was applied
