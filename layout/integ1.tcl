@@ -167,7 +167,7 @@ proc res_chain {inst l count a b} {
 
 # The channel is given room for a fixed number of tracks, so that the lower row and the
 # capacitors can be placed before the stubs are known.
-set max_tracks 30
+set max_tracks 52
 set channel_top -2.0
 proc track_y {t} {
     return [expr {$::channel_top - 0.5 - $t * $::track_pitch}]
@@ -592,7 +592,7 @@ foreach key [lsort [dict keys $spans *,upper]] {
     dict lappend spans $net,lower $candidate
 }
 
-# Assign tracks in each half by the left-edge rule: nets whose spans do not overlap share one.
+# Assign tracks by the left-edge rule: nets whose spans do not overlap share one.
 proc pack {keys first} {
     set order {}
     foreach key $keys {
@@ -616,19 +616,83 @@ proc pack {keys first} {
     }
     return [llength $ends]
 }
+
+# Each P/N pair is given one span, the union of theirs, on two adjacent tracks between shields,
+# so that both nets see the same neighbours over the same length. Pairs listed together share
+# the two tracks, as their spans do not overlap.
+proc stack {half layers first} {
+    set t $first
+    foreach layer $layers {
+        if {$t > $first} {
+            lappend ::shields $t
+            incr t
+        }
+        foreach {a b} $layer {
+            set xs [concat [dict get $::spans $a,$half] [dict get $::spans $b,$half]]
+            set ends [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+            dict lappend ::spans $a,$half {*}$ends
+            dict lappend ::spans $b,$half {*}$ends
+            dict set ::track_of $a,$half $t
+            dict set ::track_of $b,$half [expr {$t + 1}]
+        }
+        incr t 2
+    }
+    return [expr {$t - $first}]
+}
+
 # The reset nets get the two tracks nearest the upper row, each across the whole reset group,
-# so that the stubs of both sides cross them alike and no summing-node or output track runs
-# beside them.
+# so that the stubs of both sides cross them alike. The short resistor nets share those tracks,
+# and as the N resistors repeat the P ones further right, their tracks repeat too.
 foreach net {RST RSTB} {
     dict lappend spans $net,upper $reset_left $reset_right
 }
 set track_of [dict create]
-set reset_tracks [pack {RST,upper RSTB,upper} 0]
-set others [lsearch -all -inline -not -regexp [dict keys $spans *,upper] {^RSTB?,}]
-set upper_tracks [expr {$reset_tracks + [pack $others $reset_tracks]}]
-set lower_tracks [pack [dict keys $spans *,lower] $upper_tracks]
-set tracks [expr {$upper_tracks + $lower_tracks}]
+set shields {}
+set resistor_nets {RST RSTB FBP FBN FP1 FN1 FP2 FN2 FP3 FN3 INP INN}
+set t [pack [lmap net $resistor_nets {set net $net,upper}] 0]
+
+# upper half, from the upper row down
+dict set track_of VSS,upper $t
+incr t
+incr t [stack upper {{OUTP OUTN} {SP SN} {ZP ZN XP XN}} $t]
+lappend shields $t
+incr t
+set singles [lsearch -all -inline -not -regexp [dict keys $spans *,upper] \
+    {^(RSTB?|FB.|F..|IN.|VSS|OUT.|S.|Z.|X.),}]
+incr t [pack $singles $t]
+set upper_tracks $t
+
+# Lower half, down to the lower row. The bank switch inverters' outputs sit next to the lower
+# row, where P and N repeat. The N track of each pair lies above the P one here, because the stub
+# of XA_XCSP down to OUTN and that of the P bank's bottom plate up to OUTP share an x.
+set singles [lsearch -all -inline -not -regexp [dict keys $spans *,lower] \
+    {^(VSS|OUT.|S.|Z.|X.|[PN]S[0-3]|[PN]T[0-3]B),}]
+incr t [pack $singles $t]
+lappend shields $t
+incr t
+incr t [stack lower {{OUTN OUTP} {SN SP} {NS3 PS3} {NS2 PS2} {NS1 PS1} {NS0 PS0} {XN XP} {ZN ZP}} $t]
+dict set track_of VSS,lower $t
+incr t
+incr t [pack [dict keys $spans {[PN]T[0-3]B,lower}] $t]
+set lower_tracks [expr {$t - $upper_tracks}]
+set tracks $t
 if {$tracks > $max_tracks} {error "the channel needs $tracks tracks, more than $max_tracks"}
+
+# Run the VSS tracks and shields across the whole channel, joined by a bar at its left end
+# clear of every other track.
+set all [concat {*}[dict values $spans]]
+set channel_left [expr {[tcl::mathfunc::min {*}$all] - 2.0}]
+set channel_right [tcl::mathfunc::max {*}$all]
+dict lappend spans VSS,upper $channel_left $channel_right
+dict lappend spans VSS,lower $channel_left $channel_right
+set grounded [concat $shields [dict get $track_of VSS,upper] [dict get $track_of VSS,lower]]
+foreach t $shields {
+    set y [track_y $t]
+    rect m3 [expr {$channel_left - 0.3}] [expr {$y - 0.2}] [expr {$channel_right + 0.3}] [expr {$y + 0.2}]
+}
+set bar_top [track_y [tcl::mathfunc::min {*}$grounded]]
+set bar_bottom [track_y [tcl::mathfunc::max {*}$grounded]]
+rect m3 [expr {$channel_left - 0.3}] [expr {$bar_bottom - 0.2}] [expr {$channel_left + 0.1}] [expr {$bar_top + 0.2}]
 
 # draw tracks, stubs and links
 dict for {key xs} $spans {
@@ -668,8 +732,9 @@ foreach net {INP INN FBP FBN OUTP OUTN VCM IB RST T0 T1 T2 T3 VDDA VDD VSS} {
     incr index
 }
 
-# label the summing nodes and the reset inverter's output without making them ports
-foreach net {SP SN RSTB} {
+# label the internal nets without making them ports
+foreach net {SP SN RSTB FP1 FN1 FP2 FN2 FP3 FN3 XP XN ZP ZN TAIL CTAIL CMB CMR CMS
+        PS0 PS1 PS2 PS3 NS0 NS1 NS2 NS3 PT0B PT1B PT2B PT3B NT0B NT1B NT2B NT3B} {
     set key [expr {[dict exists $spans $net,upper] ? "$net,upper" : "$net,lower"}]
     set a [tcl::mathfunc::min {*}[dict get $spans $key]]
     set y [track_y [dict get $track_of $key]]

@@ -367,10 +367,75 @@ track for about 350 um. The internal nodes of the amplifier and the switched gro
 are loaded unequally as well. Tracks in the mirrored order OUTN, SP, SN, OUTP brought the cross
 terms to 29.8 and 27.9 fF, but they moved the other couplings and the output rose to 1.62 mV, so
 that order was not kept. A fix needs a channel in which each P net and its N partner have mirrored
-neighbours over the same length, and it has not been drawn yet.
+neighbours over the same length.
 
 The figures come from `signoff sim` runs of a probe of the whole driver at zero input on
 2026-12-20, outside CI, and from ngspice runs of copies of the tt folder to 20 us. With the new
 reset tracks, ss_cold fires two H and two L pulses, the first at 15.78 us and exactly 5.0 ns wide,
 and ff_cold fires seven of each from 21.26 us on, after its output settles at -0.39 mV. These two
 corners were not run before the change.
+
+### Channel drawn in pairs
+
+Every P net and its N partner now run on two adjacent channel tracks, both drawn over the union of
+their two spans, with a VSS track on either side of the pair. The pairs in the upper half are
+OUTP/OUTN, SP/SN, and ZP/ZN with XP/XN on the same two tracks. The pairs in the lower half are
+OUTP/OUTN, SP/SN, the switched bank groups PS3/NS3 to PS0/NS0, XP/XN and ZP/ZN. In each half the
+P track lies nearer the row on that side, so in the lower half the N track is the upper one. This also keeps the stub
+from the common-mode sense capacitor on OUTN, which comes down from above, clear of the stub from
+the P bank's bottom plate, which comes up from below at the same x. The resistor nets keep their
+tracks beside the reset tracks, where the N resistors repeat the P ones 17.57 um further right, and
+the inverter outputs of the bank switches (PT0B to NT3B) share one track beside the lower row for
+the same reason. The shields and both VSS tracks run across the whole channel and are joined by a
+metal 3 bar at its left end. Every internal net of the channel is labelled, so that the extraction
+names it.
+
+The channel grows from 30 to 52 tracks (17 upper, 35 lower). The cell grows from 260.2 to 282.2 um
+in height and from 104730 to 114149 um2 in area, and its extracted wiring capacitance from 4.47 to
+5.19 pF. The largest P/N differences in fF, from the simulation netlist of `layout/core.sh`, with
+the earlier layout extracted again with the same labels:
+
+| Coupling | P before | N before | P after | N after |
+|---|---|---|---|---|
+| SP to OUTN, SN to OUTP | 29.88 | 6.83 | 2.74 | 2.77 |
+| SP to PS3, SN to NS3 | 76.90 | 56.71 | 65.13 | 66.00 |
+| OUTP and OUTN to CMS | 28.38 | 9.77 | 7.77 | 8.44 |
+| OUTP and OUTN to IB | 11.55 | 28.17 | 12.09 | 11.92 |
+| XN to SP, XP to SN | 11.07 | 0.34 | 0.96 | 0.53 |
+| SP and SN to VSS | 45.06 | 56.97 | 124.68 | 127.09 |
+| XP and XN to VSS | 13.76 | 14.11 | 35.05 | 31.36 |
+| ZP to SP, ZN to SN | 1.15 | 5.56 | 1.90 | 0.37 |
+| SP and SN, total | 733.19 | 709.76 | 799.14 | 797.21 |
+| OUTP and OUTN, total | 1283.87 | 1316.88 | 1333.37 | 1331.46 |
+
+Of the couplings of every pair member to every named net, and the pair totals, 96 differed by more
+than 5 % and 0.5 fF before and 18 after. The largest differences left, on XP and ZP against XN and
+ZN, probably come from outside the channel. The stubs of the compensation capacitors come down over the upper
+row at x = 124 and 141 um on the P side and 168 and 185 um on the N side, and so pass over
+different transistors of the amplifier.
+
+The probe of the whole driver at zero input gives:
+
+| Corner | Output at 16 us | err slope | Pulses up to 30 us |
+|---|---|---|---|
+| tt, before | 1.61 mV | -0.56 mV/us | one L at 24.28 us, one H at 24.78 us |
+| tt, after | 0.12 mV | -0.04 mV/us | none |
+| ss_cold, after | 0.02 mV | -0.01 mV/us | none |
+| ff_cold, after | 0.28 mV | -0.10 mV/us | four H and four L, the first L at 17.27 us |
+
+At tt the output stays between 0.115 and 0.121 mV from 16 us on, which is still above the 0.1 mV
+aimed for. A copy of the tt run in which each coupling of a P net and its mirror on the N side are
+both set to their mean gives 0.08 mV, against the 0.06 mV found earlier with no extracted
+capacitance at all. About two thirds of what is left at tt therefore does not come from the
+couplings between named nets.
+
+At ff_cold the bridge fires from 17.27 us on. A copy of that run with the couplings set to their
+means in the same way still leaves 0.21 mV at 15 us and fires from 16.26 us on, so these pulses do not come from the
+channel's couplings. They were not traced further.
+
+`layout/core.sh` reports 0 Magic and 0 KLayout DRC errors and a unique LVS match, and
+`signoff run` of the drawn integ1 passes with a feedback gain of 12.03 dB. The probe figures come
+from `signoff sim` runs on 2026-12-20, outside CI, with the sign-off options of that date, which
+also gave the before figure at tt. The copies with the couplings set to their means were run in
+ngspice directly on the same day. ss_cold and ff_cold were not run before the change with these
+options, and the whole-driver sign-off benches were not run with the new channel.
