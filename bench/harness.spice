@@ -11,6 +11,11 @@
 * circuit. The benches cap their step at 5 ns instead, with which the search finds the same codes.
 .option xtrtol=7
 
+* Restore ngspice's default abstol and chgtol, which the sign-off raises for the block benches.
+* With a 1 nA and 0.1 fC floor one comparator could switch within a single 5 ns step while its
+* twin did not, and the step overshoot at ss_cold read 35 % instead of 4 to 10 %.
+.option abstol=1e-12 chgtol=1e-14
+
 * harness values
 .param audio_source = 50
 .param audio_common = 0.9

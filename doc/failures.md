@@ -107,8 +107,12 @@ while its twin, whose input was a fraction of a millivolt behind, stayed put unt
 one. The pair then gave a State 1 or State 2 pulse of one or two steps that the real circuit
 does not make. A 26 us copy of `tone_50mw` at ss_cold, PVDD 5.0 V read 34.9 % with the floors,
 21.5 % with a 2.5 ns step, 8.2 % with a 1.25 ns step and 3.9 % with the default tolerances at
-5 ns (`signoff sim` runs of 2026-12-20 outside CI, on commit a439f58). The sign-off now keeps
-ngspice's default `abstol` and `chgtol`. With them the same copy read, at 5 ns and 1.25 ns:
+5 ns (`signoff sim` runs of 2026-12-20 outside CI, on commit a439f58). Each floor alone still
+gave 24 and 28 %. The whole-driver harness now puts ngspice's default `abstol` and `chgtol` back.
+The block benches keep the floors, because without them `tc_search` took ten times as long or
+more (past its 20-minute time-out at ss_hot in a CI run) and read the same time constants within
+0.03 points at tt and ff_cold. With the defaults the copy of `tone_50mw` read, at 5 ns and
+1.25 ns:
 
 | Corner, PVDD | 5 ns | 1.25 ns |
 |---|---|---|
