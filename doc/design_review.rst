@@ -66,7 +66,8 @@ The column "Covered" says whether the named bench or test runs in CI today.
        and L toggle the power gates, adding about 1 mA and ending the idle short.
      - A minimum-width filter of kit cells and a poly RC drops pulses under 4 ns on H and L, with
        equal delay for both.
-     - ``dc_load`` (iq_ma, offset_mv, idle_edges) at every corner. Runs in CI.
+     - ``dc_load`` (iq_ma, offset_mv) and ``dc_rest`` (idle_edges, on a 1.25 ns step that resolves
+       the race) at every corner. Runs in CI.
    * - R7
      - medium
      - A and B get only PVCM as gate drive. At PVDD 3.0 V, ss, -40 C a pair sized at 5.0 V reaches
@@ -161,7 +162,10 @@ whether it runs in CI.
      - ``tone_50mw`` (overshoot_pct) at every corner, in CI; ``make converge`` outside CI, run at tt
        for all five whole-driver benches (README). The overshoot had also been read through a
        half-period window that caught two pulses at once; it is now averaged per carrier period.
-       The idle edges and quiescent current are not shown converged at 5 ns (pending list).
+       The idle edges and quiescent current are not shown converged at 5 ns (pending list), so
+       the idle edges are counted in ``dc_rest`` on a 1.25 ns step. With a 1 nA and 0.1 fC
+       tolerance floor the overshoot at ss_cold read 35 % against 4 to 10 % with ngspice's
+       defaults, which the whole-driver harness now keeps.
    * - D3
      - high
      - With a fixed 0.5 V carrier the modulator gain, the crossover and the ripple on err scaled

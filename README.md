@@ -180,7 +180,7 @@ the reason for each.
 | `tc_search` | `rtl/tc_search.sv` | four-step successive-approximation search of the banks' code |
 
 The first integrator is drawn (`doc/integ1_layout.png`, made by `layout/snapshot.py` from the GDS
-that `layout/core.sh` writes). It is 402.5 um by 260.2 um. Every bench of `signoff/ketlev.toml`
+that `layout/core.sh` writes). It is 404.5 um by 282.2 um. Every bench of `signoff/ketlev.toml`
 that contains `integ1`, the whole-driver benches and `tc_search` among them, simulates its
 capacitance-only extraction. Its bank units are drawn at 15.22 um, and with the fringe and wiring
 capacitance that the extraction adds (about 28 fF) each comes to the 0.5 pF of a bare 15.66 um
@@ -212,7 +212,13 @@ default, and caps the step at 5 ns instead (see CPU time below). With `xtrtol=7`
 the search chose a wrong code at ss_cold, and with a 5 ns step it found the same codes as with
 `trtol=1` at every corner. `tc_search`, which has no bridge, keeps `trtol=1` and a 20 ns step.
 Every bench solves with KLU, which took the same time points as ngspice's default solver in a
-17 us run of `tone_400mw` at tt and agreed with it within 9 uV.
+17 us run of `tone_400mw` at tt and agreed with it within 9 uV. The sign-off raises `abstol` to
+1 nA and `chgtol` to 0.1 fC, which cuts the block benches' CPU time, and the whole-driver harness
+puts ngspice's defaults back. With the floors, the comparators' internal nodes, whose charges are
+far below 0.1 fC, no longer limited the step. At a carrier zero crossing one comparator could then
+switch within a single 5 ns step while its twin stayed put, and the pair made a State 1 or State 2
+pulse that the circuit does not make. The step overshoot at ss_cold read 35 % with the floors and
+4 to 10 % without them (`doc/failures.md`).
 
 The print step of the whole-driver benches stays at 5 ns whatever their maximum step, because
 ngspice takes its first step from it. With a 1.25 ns print step, four of the five benches stopped

@@ -126,7 +126,16 @@ more (past its 20-minute time-out at ss_hot in a CI run) and read the same time 
 | ff_cold, 5.5 V | 7.6 % | not run |
 
 The figure still moves by up to 4 points with the step, more than a tenth of its margin, so
-`converge` stays open, but every corner is now under half the 25 % limit.
+`converge` stays open.
+
+The floors were not the whole cause. In the CI run of commit 8854c09, which adds the resized bank
+units and the channel drawn in pairs (below), ss_cold at PVDD 5.5 V read 30.5 % again, with every
+other corner and PVDD at 6.4 to 11.6 %. A 26 us copy of `tone_50mw` on that circuit read 17.8 %
+with a 5 ns step and 10.2 % with 1.25 ns, and its per-period output wandered by about 10 % after
+the step at 5 ns and stayed between 0.40 and 0.45 V at 1.25 ns (`signoff sim`, 2026-12-20, outside
+CI). At ss_cold and 5.5 V the pulses after the step are about 35 ns wide and the comparators are
+at their slowest, and the 5 ns step does not resolve the loop there. A 1.25 ns step for the whole
+of `tone_50mw` would about double its 124 CPU minutes, so the row stays open with the 5 ns figure.
 
 ## Bridge locked in State 1 at ss_cold
 
