@@ -83,13 +83,20 @@ awk '{
     print
 }' integ1_merged.spice > integ1_merged_fixed.spice
 
-# Magic lists the coupling capacitors in a different order on each run, and the order moves the
-# whole driver's round-off, so sort them by their two nodes.
+# Magic names and orders the coupling capacitors differently on each run, swaps their two nodes
+# and changes the last digit of a few values, and each of these moves the whole driver's
+# round-off. Write every capacitor with its nodes in order and its value in fF, fixed point to
+# 0.1 aF, sort them, and number them afresh. Magic writes values above 100 fF in pF, so convert
+# by the unit.
 {
     grep -v -e "^C" -e "^\.ends" integ1_merged_fixed.spice
     grep "^C" integ1_merged_fixed.spice \
-        | awk '{ a = $2; b = $3; if (a > b) { t = a; a = b; b = t }; print a " " b "\t" $0 }' \
-        | LC_ALL=C sort | cut -f2
+        | awk 'BEGIN { scale["a"] = 1e-3; scale["f"] = 1; scale["p"] = 1e3; scale["n"] = 1e6 }
+               { a = $2; b = $3; if (a > b) { t = a; a = b; b = t }
+                 v = $4; unit = substr(v, length(v)); factor = 1e15
+                 if (unit in scale) { factor = scale[unit]; v = substr(v, 1, length(v) - 1) }
+                 printf "%s %s %.4ff\n", a, b, v * factor }' \
+        | LC_ALL=C sort | awk '{ print "C" NR - 1, $0 }'
     echo ".ends"
 } > integ1_sim.spice
 grep -q "^\.subckt integ1 " integ1_sim.spice
