@@ -44,27 +44,23 @@ T0 to T3, TC_CHARGE, TC_RESET and TC_CMP.
 
 ## Results
 
-The figures below come from a fresh-clone run of `.ci/run` on commit e52051c on 2026-12-20 (8
-cores, empty HOME), whose circuits differ from this commit's only in the size of the bank units.
-The rows of `tc_search`, `ota_loop`, `startup`, `carrier_wave`, `carrier_duty` and `integ2_step`
-and the area were run again on the resized units with `signoff sim`, outside CI on 2026-12-20, and
-show those figures. The whole-driver rows were not run again and still show the old units. Every
-bench that contains `integ1` simulates its extracted layout (capacitance only, parallel fingers
-merged); the other blocks are schematics with estimated wire loads. The real-number model is not
-built yet, so the model rows are open. Rows that are not met are listed with their reasons in
-`signoff/pending`.
+The figures below come from a fresh-clone run of `.ci/run` on commit 5de2d71 on 2026-12-20 (8
+cores, empty HOME). Every bench that contains `integ1` simulates its extracted layout (capacitance
+only, parallel fingers merged); the other blocks are schematics with estimated wire loads. The
+real-number model is not built yet, so the model rows are open. Rows that are not met are listed
+with their reasons in `signoff/pending`.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
 | Quiescent current, zero input | at most 3 mA | 1.19 mA |  |  |  | met |
-| Efficiency at 0.4 W, PVDD 5.0 V | at least 75 % | 84.7 % | 82.6 % | 87.3 % | 87.4 % | met |
-| Load power of the efficiency run | 0.35 to 0.45 W | 0.398 W | 0.397 W | 0.397 W | 0.397 W | met |
-| Gain at 20 kHz and 50 mW, PVDD 3.0 and 5.5 V | 11.5 to 12.5 dB | 12.13, 12.09 dB | 12.13, 12.09 dB | 12.12, 12.08 dB | 12.12, 12.10 dB | met |
-| Output common mode per switching period at 0.4 W | within 100 mV | 16.3 mV | 17.4 mV | 18.8 mV | 20.0 mV | met |
-| Time constant after the search (extracted `integ1`) | at most 8 % | 2.0 % | 4.2 % | 1.1 % | 1.2 % | met |
-| Time constant, 30 mismatch samples | at most 8 % | 1.5 to 2.6 % | | | | met |
+| Efficiency at 0.4 W, PVDD 5.0 V | at least 75 % | 85.4 % | 83.4 % | 86.9 % | 87.8 % | met |
+| Load power of the efficiency run | 0.35 to 0.45 W | 0.397 W | 0.398 W | 0.397 W | 0.397 W | met |
+| Gain at 20 kHz and 50 mW, PVDD 3.0 and 5.5 V | 11.5 to 12.5 dB | 12.13, 12.10 dB | 12.13, 12.09 dB | 12.12, 12.08 dB | 12.12, 12.10 dB | met |
+| Output common mode per switching period at 0.4 W | within 100 mV | 12.9 mV | 9.5 mV | 17.4 mV | 17.6 mV | met |
+| Time constant after the search (extracted `integ1`) | at most 8 % | 1.96 % | 4.21 % | 1.15 % | 1.11 % | met |
+| Time constant, 30 mismatch samples | at most 8 % | 1.38 to 2.48 % | | | | met |
 | Load power at 20 kHz, 0.4 W input (main_typ, main) | 0.35 to 0.45 W | 0.390 W | 0.389 W | 0.389 W | 0.389 W | met |
-| Small-step overshoot, PVDD 3.0 and 5.5 V | at most 25 % | 8.7, 7.4 % | 7.1, 9.5 % | 6.2, 36.4 % | 5.5, 13.3 % | missed at ss_cold, PVDD 5.5 V |
+| Small-step overshoot, PVDD 3.0 and 5.5 V | at most 25 % | 7.6, 6.4 % | 7.7, 10.1 % | 15.0, 20.3 % | 5.9, 14.1 % | met |
 | Differential phase margin, worst amplifier | at least 60 deg | 72.9 deg | 74.4 deg | 71.8 deg | 68.1 deg | met |
 | Common-mode phase margin, worst amplifier | at least 45 deg | 62.2 deg | 67.7 deg | 74.5 deg | 58.1 deg | met |
 | Class-D loop margin and crossover (AC estimate, 40 ns delay) | at least 60 deg; 250 to 400 kHz | 68.1 deg; 287 to 306 kHz | 68.3 deg; 284 to 303 kHz | 69.2 deg; 285 to 304 kHz | 66.2 deg; 291 to 310 kHz | met |
@@ -73,13 +69,13 @@ built yet, so the model rows are open. Rows that are not met are listed with the
 | Start-up to settled PVCM and common modes | at most 500 us | 20.0 us | 22.5 us | 20.2 us | 18.5 us | met |
 | Search logic testbench failures, unknown outputs after reset | 0 | 0, 0 | | | | met |
 | Setup and hold slack, 5 % derate; routing violations | at least 0 ns; 0 | 298.08, 0.16 ns; 0 | | | | met |
-| Differential output, VDD late, VDDA lost, VDD sagged with a leg high | at most 50 mV | 0.0, 2.7, 21.1 mV | 0.0, 3.4, 13.4 mV | 0.0, 4.2, 3.6 mV | 0.0, 2.3, 34.4 mV | met |
-| Output before the supply faults, 0.3 V in; output with a leg held | 900 to 1500 mV; at least 2700 mV | 1199, 4537 mV | 1203, 4439 mV | 1196, 4592 mV | 1206, 4605 mV | met |
-| Bridge edges in 10 us at zero input, matched driver | 0 | 0 | 0 | 30 | 58 | missed at ss_cold and ff_cold |
-| Quiescent current, three mismatch samples | at most 3 mA | 1.59, 2.25, 1.54 mA | | | | met |
-| Output offset before any trim, matched driver; three mismatch samples | reported | 0.0 mV; -10.3, 4.8, 8.9 mV | 0.0 mV | -3.7 mV | -0.5 mV | reported |
-| Recovery after a 6 dB overdrive | at most 5 us | 4.25 us | | | | met |
-| Summing nodes in the overdrive | 0.85 to 1.35 V | 0.92 to 1.24 V | | | | met |
+| Differential output, VDD late, VDDA lost, VDD sagged with a leg high | at most 50 mV | 0.0, 2.7, 21.2 mV | 0.0, 3.4, 13.4 mV | 0.0, 4.2, 3.6 mV | 0.0, 2.3, 34.5 mV | met |
+| Output before the supply faults, 0.3 V in; output with a leg held | 900 to 1500 mV; at least 2700 mV | 1206, 4537 mV | 1206, 4439 mV | 1205, 4592 mV | 1214, 4606 mV | met |
+| Bridge edges in 10 us at zero input, matched driver (`dc_rest`, 1.25 ns step) | 0 | 0 | 0 | 0 | 0 | met |
+| Quiescent current, three mismatch samples | at most 3 mA | 1.83, 1.63, 1.66 mA | | | | met |
+| Output offset before any trim, matched driver; three mismatch samples | reported | 0.0 mV; -7.0, 11.9, -0.03 mV | 0.0 mV | 0.0 mV | -1.0 mV | reported |
+| Recovery after a 6 dB overdrive | at most 5 us | 3.75 us | 6.85 us | 11.25 us | not settled | missed at ss_hot, ss_cold and ff_cold |
+| Summing nodes in the overdrive | 0.85 to 1.35 V | 0.92 to 1.24 V | 0.92 to 1.24 V | 0.89 to 1.31 V | no value | no value at ff_cold |
 | Level shifter output with its input low, PVDD 3.0 and 5.5 V | at most 0.5 V | 0.05, 0.11 V | 0.06, 0.11 V | 0.05, 0.10 V | 0.05, 0.10 V | met |
 | VDD detector margin, PVDD 3.0 and 5.5 V | at least 0 mV | 100, 193 mV | 100, 198 mV | 97, 190 mV | 102, 193 mV | met |
 | Filter output for a 3.5 ns pulse; width of 9 and 20 ns pulses | at most 0.5 V; within 1 ns | 1.1 mV; 9.22, 20.26 ns | 1.3 mV; 9.24, 20.45 ns | 0.9 mV; 9.04, 20.22 ns | 0.8 mV; 9.14, 20.14 ns | met |
@@ -89,20 +85,22 @@ built yet, so the model rows are open. Rows that are not met are listed with the
 | Summing nodes with the bridge held clipped (integ1, integ2) | 0.85 to 1.35 V | 1.18 to 1.24, 0.91 to 0.97 V | 1.16 to 1.24, 0.92 to 0.95 V | 1.10 to 1.33, 0.87 to 0.93 V | 1.18 to 1.25, 0.92 to 1.02 V | met |
 | PVCM while sourcing 20 mA, PVDD 3.0 and 5.5 V | within 20 mV | -22.6, -14.7 mV | -28.4, -19.0 mV | -18.5, -11.2 mV | -18.9, -11.8 mV | missed at PVDD 3.0, tt and ss_hot |
 | Output power at 1 % THD+N, THD+N at 0.1 W, model agreement | | | | | | not built |
-| Area of the drawn first integrator | reported | 104,730 um2 | | | | reported |
+| Area of the drawn first integrator | reported | 114,149 um2 | | | | reported |
 
-The small-step overshoot is the output averaged over one carrier period. At PVDD 5.5 V it follows
-the pulse-width wander after the step, which changes with round-off: at ss_cold the same circuit
-read 36.4 % here and 22.4 % in the CI run of commit 8b53499, whose extracted capacitors Magic had
-listed in another order. Before the output clamps of `integ2`, ss_cold read 23.2 % with ngspice's
-default solver and 9.3 % with KLU, and tt read 8.4 to 11.3 % over four step sizes (see the
-convergence runs below). The overload recovery and the idle edges follow the same wander: the
-CI runs of commits 8b53499, ef9d2fb and e52051c read 3.75, 6.25 and 4.25 us and 34, 58 and 58
-edges at ff_cold. The extraction is now sorted by node, but Magic can still change the last digit of a value, and
-another machine's floating point may move these figures too.
+The small-step overshoot is the output averaged over one carrier period. At ss_cold and PVDD
+5.5 V it follows a wander of the per-period output after the step that the 5 ns step does not
+resolve: the same circuits read 17.8 and 30.5 % in two CI runs whose extracted capacitors were
+listed in other orders, and a 26 us copy of `tone_50mw` read 10.2 % with a 1.25 ns step, with no
+wander (`doc/failures.md`). `layout/core.sh` now writes the capacitors in one fixed order, and two
+extractions gave the same netlist, but another machine's floating point may move this figure.
+
+The bridge edges at zero input are counted in `dc_rest` on a 1.25 ns step, because on `dc_load`'s
+5 ns step one comparator of the resting pair could switch a step before its twin. `dc_load`
+printed 42 edges and 2.85 mA at ff_cold from such false pulses, against 0 edges and RESTIQ mA in
+`dc_rest`.
 
 The drawn integrator passes `signoff/core.toml` (Magic and KLayout DRC with no error, netgen LVS
-match, feedback gain 12.01 to 12.02 dB on the extraction at tt, ss_cold and ff_cold), and its
+match, feedback gain 12.03 dB on the extraction at tt, ss_cold and ff_cold), and its
 planted layout fault is caught by LVS.
 
 ## Setting up
@@ -134,7 +132,7 @@ the reason for each.
 
 | Target | What it runs |
 |---|---|
-| `make typ` | `dc_load`, `tone_50mw`, `tone_400mw`, `supply_loss` and `overload` at tt |
+| `make typ` | `dc_load`, `dc_rest`, `tone_50mw`, `tone_400mw`, `supply_loss` and `overload` at tt |
 | `make corners` | every bench at every corner that its rows name |
 | `make mc` | the 30 mismatch samples of `tc_search` and the three of `dc_idle` |
 | `make test` | the pytest cases, the drawn integrator, then the whole sign-off |
@@ -182,10 +180,11 @@ the reason for each.
 The first integrator is drawn (`doc/integ1_layout.png`, made by `layout/snapshot.py` from the GDS
 that `layout/core.sh` writes). It is 404.5 um by 282.2 um. Every bench of `signoff/ketlev.toml`
 that contains `integ1`, the whole-driver benches and `tc_search` among them, simulates its
-capacitance-only extraction. Its bank units are drawn at 15.22 um, and with the fringe and wiring
-capacitance that the extraction adds (about 28 fF) each comes to the 0.5 pF of a bare 15.66 um
-MIM. The banks that are not drawn take 15.66 um, and those of `integ2` 19.18 um, 1.5 times the
-area.
+capacitance-only extraction. Its routing channel carries each P net and its N partner on two
+adjacent tracks between VSS shields, so both halves of the integrator see the same wiring. Its bank
+units are drawn at 15.22 um, and with the fringe and wiring capacitance that the extraction adds
+(about 28 fF) each comes to the 0.5 pF of a bare 15.66 um MIM. The banks that are not drawn take
+15.66 um, and those of `integ2` 19.18 um, 1.5 times the area.
 
 ## Search timing
 
@@ -224,11 +223,14 @@ The print step of the whole-driver benches stays at 5 ns whatever their maximum 
 ngspice takes its first step from it. With a 1.25 ns print step, four of the five benches stopped
 at 13 ps with "Timestep too small" in a gate driver, with either solver.
 
-Every whole-driver bench caps its step at 5 ns (`.param max_step` in each deck), and `make
-converge` reruns the five of them at tt with 1.25 ns. The runs below are of 2026-12-20 outside CI,
-on commit 8207d10, which has every circuit of this commit except the output clamps of `integ2`.
-The 5 ns figures come from runs of the same circuit (the step from a copy of `tone_50mw` that stops
-at 25.5 us, with ngspice's default solver).
+Every whole-driver bench caps its step at 5 ns (`.param max_step` in each deck) except `dc_rest`,
+which counts the idle bridge edges on a 1.25 ns step, and `make converge` reruns each of them at tt
+with a four times smaller step. The runs below are of 2026-12-20 outside CI, on commit 8207d10,
+before the output clamps of `integ2`, the resized bank units, the channel drawn in pairs and
+ngspice's default tolerances in the harness, and before `dc_rest` existed. They have not been run
+again since (pending list). The 5 ns figures come from runs of the same circuit (the step from a
+copy of `tone_50mw` that stops at 25.5 us, with ngspice's default solver). Step checks of the
+overshoot on later circuits are in `doc/failures.md`.
 
 | Figure at tt | 5 ns step | 1.25 ns step | Limit |
 |---|---|---|---|

@@ -134,8 +134,12 @@ other corner and PVDD at 6.4 to 11.6 %. A 26 us copy of `tone_50mw` on that circ
 with a 5 ns step and 10.2 % with 1.25 ns, and its per-period output wandered by about 10 % after
 the step at 5 ns and stayed between 0.40 and 0.45 V at 1.25 ns (`signoff sim`, 2026-12-20, outside
 CI). At ss_cold and 5.5 V the pulses after the step are about 35 ns wide and the comparators are
-at their slowest, and the 5 ns step does not resolve the loop there. A 1.25 ns step for the whole
-of `tone_50mw` would about double its 124 CPU minutes, so the row stays open with the 5 ns figure.
+at their slowest, and the 5 ns step does not resolve the loop there. The CI run of commit 5de2d71,
+on the same circuits, read 17.8 %, and the run of commit d51d9f5, whose extracted capacitors are
+written in one fixed order (see "Figures changed between two runs of the same circuit"), read
+20.3 % there and 5.9 to 15.0 % elsewhere, which meets the row. The figure at ss_cold and 5.5 V
+still depends on the 5 ns step, and a 1.25 ns step for the whole of `tone_50mw` would about double
+its CPU time, so `converge` stays open.
 
 ## Bridge locked in State 1 at ss_cold
 
@@ -283,12 +287,21 @@ coupling capacitors in a different order on each run, with the last digit of som
 changed, so the matrix was summed in another order, and the runs parted at round-off level at
 14.3 us, when the bridge starts. The pulse-width wander then grew the difference. In the
 6.25 us run the output had settled by 28 us, as in the other, and one excursion of the
-per-period mean to 48 mV at 30.5 us set the figure. `layout/core.sh` now sorts the capacitors by
-their nodes. Magic also changed the last digit of one value in 587 between two extractions, which
-the sort leaves as it is (rounding the values made the sign-off read only 2011 of the 4535 fF of
-wiring, not understood). The figures that follow the wander
-(the overshoot at PVDD 5.5 V, the idle edges, the overload recovery) still depend on round-off,
-so another machine's floating point may move them.
+per-period mean to 48 mV at 30.5 us set the figure.
+
+Sorting the capacitors by their nodes was not enough. The CI runs of commits 8854c09 and 5de2d71,
+whose circuits are the same, read 30.5 and 17.8 % for the step overshoot at ss_cold and PVDD
+5.5 V, and 7.4 and 11.5 % at tt and 3.0 V. Their simulation netlists differed in the names of the
+capacitors, in which of its two nodes each capacitor listed first, and in the last digit of one
+value. A first attempt at rounding the values printed them with `%g` and dropped the unit, and
+Magic writes values above 100 fF in pF (0.1026p), so those became a thousand times smaller. On
+the present layout the values written in fF sum to 44 % of the wiring, about the share of the
+2011 of 4535 fF that the sign-off's wiring check read then. `layout/core.sh` now converts every value to
+fF by its unit, writes it in fixed point to 0.1 aF with its two nodes in order, sorts the lines
+and numbers them afresh. Two extractions then gave the same file byte for byte, with 5194.41 fF of
+wiring as before, and `signoff/core.toml` passed. The figures that follow the wander (the
+overshoot at ss_cold and PVDD 5.5 V, the overload recovery) still depend on round-off, so another
+machine's floating point may move them.
 
 ## Loop filter winds up in overload
 
@@ -325,20 +338,34 @@ clamp level is set for PVDD 5.0 V, so at PVDD 3.0 V it sits 0.55 V beyond the ca
 
 ## Bridge edges at zero input
 
-In `dc_load` at tt the bridge fires two pulses of about 15 ns, at 21.3 and 22.3 us, 8 us after
-HOLD falls, and none after. At ff_cold the matched driver shows a 7.5 mV output offset, 78 edges in
-the idle window and 3.7 mA. ss_hot and ss_cold show none. The row `idle_edges` counts them. The
-pulses at tt repeat at the clock period, which points at a slow settling of the carrier or of the
-loop filter after the start, but the cause has not been found yet.
+At zero input the matched driver must rest in State 3. Both integrators hold their charge with no
+DC path, so any differential charge that `integ1` keeps after HOLD falls makes `integ2` ramp err
+until the bridge fires. A pulse of width w moves `integ1`'s output by about PVDD w / (Rfb C1), some
+12 mV for 10 ns at PVDD 5.0 V, which is more than err's band between the two carriers, so the next
+pulse comes from the other side and the driver fires sparse pulses for as long as `integ1` is off
+zero. The row `idle_edges` counts the edges in a 10 us window.
 
-Both integrators have no DC path across their capacitors, so any offset at their inputs keeps
-integrating until err crosses the carrier's zero-crossing band and the bridge fires a pulse that
-pays the offset back. An idle driver with an offset therefore fires sparse pulses, and how many
-fall in the window follows the offset and, for very small offsets, round-off: with the loop zero
-at 63 kHz `dc_load` at tt gave 0 edges with a 5 ns step and 12 with 1.25 ns (README). Holding the
-bridge still at zero input would need a dead zone wider than the offset, or integrators that leak
-at DC, and both cost loop gain in the audio band. No design attempt has been made yet, so the row
-stays open.
+Two causes were found, and neither was an offset of the schematic circuit, which rests with
+`integ1`'s output at 0.00 mV.
+
+- The time step. The CI run of commit e52051c counted 30 edges at ss_cold and 58 at ff_cold in
+  `dc_load`. At each carrier zero crossing both comparators flip a fraction of a nanosecond apart,
+  and with a 5 ns step one of them could switch a whole step before its twin, which made a 5 to
+  10 ns false pulse that the filter passed. A probe of the idle driver with a 1.25 ns step showed
+  no pulse at ss_cold or ff_cold up to 30 us (`signoff sim`, 2026-12-20, outside CI, on commit
+  a439f58). ngspice's default `abstol` and `chgtol` did not remove these pulses at 5 ns. The row now
+  reads `dc_rest`, a zero-input run of the matched driver on a 1.25 ns step, while `dc_load` keeps
+  5 ns for its quiescent current and efficiency.
+- The drawn integrator. `integ1` kept 1.15 mV after the reset at tt, and the driver fired near the
+  end of the window. Three attempts on the layout are described in the next section: symmetric
+  reset tracks (no change), the long tracks in mirrored order (1.62 mV, not kept), and the channel
+  drawn in P/N pairs (0.12 mV at tt, kept).
+
+With the channel in pairs, `dc_rest` counted 0 edges at every corner in the CI runs of commits
+8854c09 and 5de2d71, and its quiescent current at ff_cold was 1.38 mA against 2.35 mA from
+`dc_load`'s false pulses. The 1.25 ns step of `dc_rest` has not been checked against 0.3125 ns
+(pending list). With a real offset, as in the mismatch samples of `dc_idle`, the driver fires the
+pulses that pay the offset back (12 to 18 edges in 10 us), and `iq_mismatch` judges their current.
 
 ## Drawn integrator left off zero after reset
 
