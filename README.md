@@ -44,7 +44,7 @@ T0 to T3, TC_CHARGE, TC_RESET and TC_CMP.
 
 ## Results
 
-The figures below come from a fresh-clone run of `.ci/run` on commit 5de2d71 on 2026-12-20 (8
+The figures below come from a fresh-clone run of `.ci/run` on commit d51d9f5 on 2026-12-20 (8
 cores, empty HOME). Every bench that contains `integ1` simulates its extracted layout (capacitance
 only, parallel fingers merged); the other blocks are schematics with estimated wire loads. The
 real-number model is not built yet, so the model rows are open. Rows that are not met are listed
@@ -56,7 +56,7 @@ with their reasons in `signoff/pending`.
 | Efficiency at 0.4 W, PVDD 5.0 V | at least 75 % | 85.4 % | 83.4 % | 86.9 % | 87.8 % | met |
 | Load power of the efficiency run | 0.35 to 0.45 W | 0.397 W | 0.398 W | 0.397 W | 0.397 W | met |
 | Gain at 20 kHz and 50 mW, PVDD 3.0 and 5.5 V | 11.5 to 12.5 dB | 12.13, 12.10 dB | 12.13, 12.09 dB | 12.12, 12.08 dB | 12.12, 12.10 dB | met |
-| Output common mode per switching period at 0.4 W | within 100 mV | 12.9 mV | 9.5 mV | 17.4 mV | 17.6 mV | met |
+| Output common mode per switching period at 0.4 W | within 100 mV | 9.2 mV | 9.1 mV | 18.1 mV | 13.7 mV | met |
 | Time constant after the search (extracted `integ1`) | at most 8 % | 1.96 % | 4.21 % | 1.15 % | 1.11 % | met |
 | Time constant, 30 mismatch samples | at most 8 % | 1.38 to 2.48 % | | | | met |
 | Load power at 20 kHz, 0.4 W input (main_typ, main) | 0.35 to 0.45 W | 0.390 W | 0.389 W | 0.389 W | 0.389 W | met |
@@ -70,12 +70,12 @@ with their reasons in `signoff/pending`.
 | Search logic testbench failures, unknown outputs after reset | 0 | 0, 0 | | | | met |
 | Setup and hold slack, 5 % derate; routing violations | at least 0 ns; 0 | 298.08, 0.16 ns; 0 | | | | met |
 | Differential output, VDD late, VDDA lost, VDD sagged with a leg high | at most 50 mV | 0.0, 2.7, 21.2 mV | 0.0, 3.4, 13.4 mV | 0.0, 4.2, 3.6 mV | 0.0, 2.3, 34.5 mV | met |
-| Output before the supply faults, 0.3 V in; output with a leg held | 900 to 1500 mV; at least 2700 mV | 1206, 4537 mV | 1206, 4439 mV | 1205, 4592 mV | 1214, 4606 mV | met |
+| Output before the supply faults, 0.3 V in; output with a leg held | 900 to 1500 mV; at least 2700 mV | 1204, 4537 mV | 1204, 4439 mV | 1207, 4592 mV | 1204, 4605 mV | met |
 | Bridge edges in 10 us at zero input, matched driver (`dc_rest`, 1.25 ns step) | 0 | 0 | 0 | 0 | 0 | met |
-| Quiescent current, three mismatch samples | at most 3 mA | 1.83, 1.63, 1.66 mA | | | | met |
-| Output offset before any trim, matched driver; three mismatch samples | reported | 0.0 mV; -7.0, 11.9, -0.03 mV | 0.0 mV | 0.0 mV | -1.0 mV | reported |
-| Recovery after a 6 dB overdrive | at most 5 us | 3.75 us | 6.85 us | 11.25 us | not settled | missed at ss_hot, ss_cold and ff_cold |
-| Summing nodes in the overdrive | 0.85 to 1.35 V | 0.92 to 1.24 V | 0.92 to 1.24 V | 0.89 to 1.31 V | no value | no value at ff_cold |
+| Quiescent current, three mismatch samples | at most 3 mA | 1.62, 1.81, 1.66 mA | | | | met |
+| Output offset before any trim, matched driver; three mismatch samples | reported | 0.0 mV; -7.4, 8.0, 0.2 mV | 0.0 mV | 0.0 mV | -0.9 mV | reported |
+| Recovery after a 6 dB overdrive | at most 5 us | not settled | 8.25 us | not settled | 12.75 us | missed |
+| Summing nodes in the overdrive | 0.85 to 1.35 V | no value | 0.92 to 1.24 V | no value | 0.93 to 1.24 V | no value at tt and ss_cold |
 | Level shifter output with its input low, PVDD 3.0 and 5.5 V | at most 0.5 V | 0.05, 0.11 V | 0.06, 0.11 V | 0.05, 0.10 V | 0.05, 0.10 V | met |
 | VDD detector margin, PVDD 3.0 and 5.5 V | at least 0 mV | 100, 193 mV | 100, 198 mV | 97, 190 mV | 102, 193 mV | met |
 | Filter output for a 3.5 ns pulse; width of 9 and 20 ns pulses | at most 0.5 V; within 1 ns | 1.1 mV; 9.22, 20.26 ns | 1.3 mV; 9.24, 20.45 ns | 0.9 mV; 9.04, 20.22 ns | 0.8 mV; 9.14, 20.14 ns | met |
@@ -96,7 +96,7 @@ extractions gave the same netlist, but another machine's floating point may move
 
 The bridge edges at zero input are counted in `dc_rest` on a 1.25 ns step, because on `dc_load`'s
 5 ns step one comparator of the resting pair could switch a step before its twin. `dc_load`
-printed 42 edges and 2.85 mA at ff_cold from such false pulses, against 0 edges and RESTIQ mA in
+printed 42 edges and 2.85 mA at ff_cold from such false pulses, against 0 edges and 1.38 mA in
 `dc_rest`.
 
 The drawn integrator passes `signoff/core.toml` (Magic and KLayout DRC with no error, netgen LVS
@@ -277,26 +277,29 @@ The cut is 2.1 times, short of the 2.5 times of the plan (pending list). The las
 output clamps of `integ2` (22 devices) to the 8627298 circuit. The first commit ran with a 20 ns
 step, which the design review found not converged (D2).
 
-The table gives each bench's runs in the `.ci/run` of commit e52051c named under Results, with
+The table gives each bench's runs in the `.ci/run` of commit d51d9f5 named under Results, with
 the wall time of each run, which is its CPU time within a few percent because the sign-off ran at
-most eight runs on 8 cores. The runs summed to 298 CPU minutes (`time` reported 311 minutes of
-user time for the whole of `.ci/run`), and `.ci/run` took 43.6 minutes of wall time, of which the
-sign-off of `signoff/core.toml` took about 2 minutes and the planted faults of `signoff/ketlev.toml`
-about 2 minutes. The longest run, 21 minutes, is under a third of its 90-minute time-out. The whole
-sign-off is still twice its 150 CPU minutes (pending list). The last CI run before this work's
-changes to the cost (commit 3c0e02b) took 805 CPU minutes and 115.8 minutes of wall time.
+most eight runs on 8 cores and nothing else ran beside it. The runs summed to 466 CPU minutes
+(`time` reported 472 minutes of user time for the whole of `.ci/run`), and `.ci/run` took 68.8
+minutes of wall time. The whole-driver harness now keeps ngspice's default tolerances, `dc_rest`
+runs on a 1.25 ns step, and the overload bench runs at four corners, so the sign-off is about three
+times its 150 CPU minutes (pending list). The longest run, 27.8 minutes, is just under a third of
+its 90-minute time-out. The CI run of commit e52051c, before these changes, took 298 CPU minutes
+and 43.6 minutes of wall time, and the last CI run before this work's changes to the cost (commit
+3c0e02b) 805 CPU minutes and 115.8 minutes.
 
 | Bench | Runs | CPU, min | Longest run, min |
 |---|---|---|---|
-| `tone_50mw` | 8 | 123.8 | 21.2 |
-| `tone_400mw` | 4 | 60.3 | 20.1 |
-| `supply_loss` | 4 | 33.5 | 10.1 |
-| `dc_load` | 4 | 30.2 | 10.3 |
-| `tc_search` (4 corners and 30 mismatch samples) | 34 | 11.0 | 0.4 |
-| `shifter_chain` | 8 | 9.7 | 1.4 |
-| `dc_idle` (3 mismatch samples) | 3 | 7.9 | 2.7 |
-| `overload` | 1 | 5.6 | 5.6 |
-| `carrier_duty`, `carrier_wave` | 12 | 8.9 | 1.3 |
-| `mod_logic_filter`, `integ2_step`, `startup` | 12 | 6.4 | 0.9 |
-| `ota_loop`, `pvcm_loop`, `pvcm_dc` | 20 | 1.0 | 0.2 |
-| Sum | 110 | 298 | |
+| `tone_50mw` | 8 | 165.7 | 27.3 |
+| `tone_400mw` | 4 | 90.7 | 27.8 |
+| `supply_loss` | 4 | 45.6 | 12.3 |
+| `dc_load` | 4 | 37.4 | 12.5 |
+| `overload` | 4 | 37.0 | 10.7 |
+| `dc_rest` | 4 | 34.1 | 9.7 |
+| `tc_search` (4 corners and 30 mismatch samples) | 34 | 14.2 | 0.6 |
+| `dc_idle` (3 mismatch samples) | 3 | 10.8 | 3.9 |
+| `shifter_chain` | 8 | 10.6 | 1.5 |
+| `carrier_duty`, `carrier_wave` | 12 | 10.2 | 1.7 |
+| `mod_logic_filter`, `integ2_step`, `startup` | 12 | 7.9 | 1.0 |
+| `ota_loop`, `pvcm_loop`, `pvcm_dc` | 20 | 1.3 | 0.2 |
+| Sum | 117 | 466 | |

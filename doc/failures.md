@@ -134,8 +134,8 @@ other corner and PVDD at 6.4 to 11.6 %. A 26 us copy of `tone_50mw` on that circ
 with a 5 ns step and 10.2 % with 1.25 ns, and its per-period output wandered by about 10 % after
 the step at 5 ns and stayed between 0.40 and 0.45 V at 1.25 ns (`signoff sim`, 2026-12-20, outside
 CI). At ss_cold and 5.5 V the pulses after the step are about 35 ns wide and the comparators are
-at their slowest, and the 5 ns step does not resolve the loop there. The CI run of commit 5de2d71,
-on the same circuits, read 17.8 %, and the run of commit d51d9f5, whose extracted capacitors are
+at their slowest, and the 5 ns step does not resolve the loop there. A CI run of commit 5de2d71 on
+the same circuits, stopped after its whole-driver runs, read 17.8 %, and the run of commit d51d9f5, whose extracted capacitors are
 written in one fixed order (see "Figures changed between two runs of the same circuit"), read
 20.3 % there and 5.9 to 15.0 % elsewhere, which meets the row. The figure at ss_cold and 5.5 V
 still depends on the 5 ns step, and a 1.25 ns step for the whole of `tone_50mw` would about double
@@ -289,8 +289,8 @@ changed, so the matrix was summed in another order, and the runs parted at round
 6.25 us run the output had settled by 28 us, as in the other, and one excursion of the
 per-period mean to 48 mV at 30.5 us set the figure.
 
-Sorting the capacitors by their nodes was not enough. The CI runs of commits 8854c09 and 5de2d71,
-whose circuits are the same, read 30.5 and 17.8 % for the step overshoot at ss_cold and PVDD
+Sorting the capacitors by their nodes was not enough. The CI runs of commits 8854c09 and 5de2d71
+(the second stopped after its whole-driver runs), whose circuits are the same, read 30.5 and 17.8 % for the step overshoot at ss_cold and PVDD
 5.5 V, and 7.4 and 11.5 % at tt and 3.0 V. Their simulation netlists differed in the names of the
 capacitors, in which of its two nodes each capacitor listed first, and in the last digit of one
 value. A first attempt at rounding the values printed them with `%g` and dropped the unit, and
@@ -362,7 +362,7 @@ Two causes were found, and neither was an offset of the schematic circuit, which
   drawn in P/N pairs (0.12 mV at tt, kept).
 
 With the channel in pairs, `dc_rest` counted 0 edges at every corner in the CI runs of commits
-8854c09 and 5de2d71, and its quiescent current at ff_cold was 1.38 mA against 2.35 mA from
+8854c09 and d51d9f5, and its quiescent current at ff_cold was 1.38 mA against 2.85 mA from
 `dc_load`'s false pulses. The 1.25 ns step of `dc_rest` has not been checked against 0.3125 ns
 (pending list). With a real offset, as in the mismatch samples of `dc_idle`, the driver fires the
 pulses that pay the offset back (12 to 18 edges in 10 us), and `iq_mismatch` judges their current.
