@@ -651,26 +651,35 @@ set shields {}
 set resistor_nets {RST RSTB FBP FBN FP1 FN1 FP2 FN2 FP3 FN3 INP INN}
 set t [pack [lmap net $resistor_nets {set net $net,upper}] 0]
 
+# Return the keys of a half whose nets are in none of the given lists.
+proc singles {half args} {
+    set taken [concat {*}$args]
+    set keys {}
+    foreach key [dict keys $::spans *,$half] {
+        if {[lindex [split $key ,] 0] ni $taken} {lappend keys $key}
+    }
+    return $keys
+}
+
 # upper half, from the upper row down
+set upper_pairs {{OUTP OUTN} {SP SN} {ZP ZN XP XN}}
 dict set track_of VSS,upper $t
 incr t
-incr t [stack upper {{OUTP OUTN} {SP SN} {ZP ZN XP XN}} $t]
+incr t [stack upper $upper_pairs $t]
 lappend shields $t
 incr t
-set singles [lsearch -all -inline -not -regexp [dict keys $spans *,upper] \
-    {^(RSTB?|FB.|F..|IN.|VSS|OUT.|S.|Z.|X.),}]
-incr t [pack $singles $t]
+incr t [pack [singles upper $resistor_nets VSS {*}$upper_pairs] $t]
 set upper_tracks $t
 
 # Lower half, down to the lower row. The bank switch inverters' outputs sit next to the lower
 # row, where P and N repeat. The N track of each pair lies above the P one here, because the stub
 # of XA_XCSP down to OUTN and that of the P bank's bottom plate up to OUTP share an x.
-set singles [lsearch -all -inline -not -regexp [dict keys $spans *,lower] \
-    {^(VSS|OUT.|S.|Z.|X.|[PN]S[0-3]|[PN]T[0-3]B),}]
-incr t [pack $singles $t]
+set lower_pairs {{OUTN OUTP} {SN SP} {NS3 PS3} {NS2 PS2} {NS1 PS1} {NS0 PS0} {XN XP} {ZN ZP}}
+set inverters {PT0B NT0B PT1B NT1B PT2B NT2B PT3B NT3B}
+incr t [pack [singles lower VSS $inverters {*}$lower_pairs] $t]
 lappend shields $t
 incr t
-incr t [stack lower {{OUTN OUTP} {SN SP} {NS3 PS3} {NS2 PS2} {NS1 PS1} {NS0 PS0} {XN XP} {ZN ZP}} $t]
+incr t [stack lower $lower_pairs $t]
 dict set track_of VSS,lower $t
 incr t
 incr t [pack [dict keys $spans {[PN]T[0-3]B,lower}] $t]
