@@ -5,9 +5,10 @@
 .include ../ip/integ1.spice
 .include ../ip/integ2.spice
 .include ../ip/comparator.spice
+.include ../ip/carrier.spice
 
 * Method
-* The differential loops are opened at the ota inputs by Middlebrook's double injection,
+* The differential loops, the carrier's servo among them, are opened at the ota inputs by Middlebrook's double injection,
 * a series voltage source and then a shunt current source at the same point, which keeps
 * the operating point: T = (Tv*Ti - 1)/(Tv + Ti + 2). The summing nodes of integ2 are
 * high impedance, so a voltage injection alone reads high above 10 MHz.
@@ -16,6 +17,12 @@
 * the sensed node to the reference.
 * A dc servo on the differential output (through 1 GH, no effect in ac) stands in for
 * the outer loop that sets the integrators' dc point.
+
+* operating point aid
+* Add 1 Tohm from every node to ground, because without it the operating point of this bench
+* failed at ss_cold once the carriers were in. It moved no margin by more than 0.1 deg at the
+* corners that solved without it.
+.option rshunt=1e12
 
 * supplies and references
 VDDA vdda 0 {vdd}
@@ -102,6 +109,31 @@ E3N h3n 0 f3 0 1.1 -1
 L3P h3p s3p 1g
 L3N h3n s3n 1g
 
+* carrier servo: the real carrier around it at codes 0 and 15, the clock held at mid-rail
+* With CLK at mid-rail the steering pair splits the sink evenly, the mean of the running carrier.
+* The carriers take their bias and VCM from a bias block of their own, so the bias loop above
+* keeps its real load. VCMS carries the ac drive of the servos' common-mode reference alone.
+VCLK clk 0 {0.5*vdd}
+VPVDD pvdd 0 {pvdd}
+VCMS vcmsrv vcms dc 0 ac 0
+XBS vref vcms bs1 bs2 bs3 bs4 bs5 bs6 bs7 bs8 bs9 bs10 vdda 0 bias
+XS4 clk t4p t4n vcms bs1 bs2 s4p s4n o4p o4n 0 0 0 0 pvdd vdda vdd 0 carrier_core
+XA4 s4pi s4ni o4p o4n vcmsrv bs3 vdda 0 ota
+VJ4P s4pi s4p dc 0 ac 0.5
+VJ4N s4ni s4n dc 0 ac -0.5
+IJ4P 0 s4pi dc 0 ac 0
+IJ4N 0 s4ni dc 0 ac 0
+XK4H vin vin t4p t4n c4h bs4 vdda 0 comparator
+XK4L vin vin t4p t4n c4l bs5 vdda 0 comparator
+XS5 clk t5p t5n vcms bs6 bs7 s5p s5n o5p o5n vdd vdd vdd vdd pvdd vdda vdd 0 carrier_core
+XA5 s5pi s5ni o5p o5n vcmsrv bs8 vdda 0 ota
+VJ5P s5pi s5p dc 0 ac 0.5
+VJ5N s5ni s5n dc 0 ac -0.5
+IJ5P 0 s5pi dc 0 ac 0
+IJ5N 0 s5ni dc 0 ac 0
+XK5H vin vin t5p t5n c5h bs9 vdda 0 comparator
+XK5L vin vin t5p t5n c5l bs10 vdda 0 comparator
+
 * bias amplifier with its ten loads
 VREFS vrefs 0 dc 1.2 ac 1
 RREF vrefs vref 1k
@@ -134,6 +166,7 @@ set num_threads=1
 * operating point
 op
 echo "ota_loop: summing nodes $&v(s1p) $&v(s2p) $&v(s3p), outputs $&v(o1p) $&v(o2p) $&v(o3p)"
+echo "ota_loop: servo summing nodes $&v(s4p) $&v(s5p), outputs $&v(o4p) $&v(o4n) $&v(o5p) $&v(o5n), triangle $&v(t4p) $&v(t4n)"
 echo "ota_loop: class-D loop err $&v(errp) $&v(errn), integ1 $&v(d1p) $&v(d1n)"
 
 * voltage injection, with the common-mode and bias references driven too
@@ -141,6 +174,8 @@ ac dec 40 1k 1g
 let tv1 = -v(s1p,s1n)/v(s1pi,s1ni)
 let tv2 = -v(s2p,s2n)/v(s2pi,s2ni)
 let tv3 = -v(s3p,s3n)/v(s3pi,s3ni)
+let tv4 = -v(s4p,s4n)/v(s4pi,s4ni)
+let tv5 = -v(s5p,s5n)/v(s5pi,s5ni)
 
 
 * bias closed-loop ratio
@@ -153,12 +188,20 @@ alter @vj2p[acmag] = 0
 alter @vj2n[acmag] = 0
 alter @vj3p[acmag] = 0
 alter @vj3n[acmag] = 0
+alter @vj4p[acmag] = 0
+alter @vj4n[acmag] = 0
+alter @vj5p[acmag] = 0
+alter @vj5n[acmag] = 0
 alter @ij1p[acmag] = 0.5
 alter @ij1n[acmag] = -0.5
 alter @ij2p[acmag] = 0.5
 alter @ij2n[acmag] = -0.5
 alter @ij3p[acmag] = 0.5
 alter @ij3n[acmag] = -0.5
+alter @ij4p[acmag] = 0.5
+alter @ij4n[acmag] = -0.5
+alter @ij5p[acmag] = 0.5
+alter @ij5n[acmag] = -0.5
 alter @vrefs[acmag] = 0
 alter @vcmi[acmag] = 1
 alter @vop[acmag] = 0.5
@@ -167,6 +210,8 @@ ac dec 40 1k 1g
 let ti1 = (i(vj1p) - i(vj1n))/(1 - i(vj1p) + i(vj1n))
 let ti2 = (i(vj2p) - i(vj2n))/(1 - i(vj2p) + i(vj2n))
 let ti3 = (i(vj3p) - i(vj3n))/(1 - i(vj3p) + i(vj3n))
+let ti4 = (i(vj4p) - i(vj4n))/(1 - i(vj4p) + i(vj4n))
+let ti5 = (i(vj5p) - i(vj5n))/(1 - i(vj5p) + i(vj5n))
 
 * common-mode closed-loop ratios
 let h1 = v(xa1.cms)/v(vcm)
@@ -188,13 +233,37 @@ let llow = -km*0.870*hd*(cos(turn) + j(sin(turn)))
 let rfb_c1_us = rfb_c1*1e6
 print rfb_c1_us km
 
+* servo common-mode loops, alone
+* In the run above the differential injection also moves the servos' common-mode sense, so this
+* run drives their reference alone.
+alter @ij4p[acmag] = 0
+alter @ij4n[acmag] = 0
+alter @ij5p[acmag] = 0
+alter @ij5n[acmag] = 0
+alter @vcms[acmag] = 1
+ac dec 40 1k 1g
+let h4 = v(xa4.cms)/v(vcmsrv)
+let h5 = v(xa5.cms)/v(vcmsrv)
+
 * hand the ratios to tools/loopgain.py
 let tv1 = ac1.tv1
 let tv2 = ac1.tv2
 let tv3 = ac1.tv3
+let tv4 = ac1.tv4
+let tv5 = ac1.tv5
 let hb = ac1.hb
+let ti1 = ac2.ti1
+let ti2 = ac2.ti2
+let ti3 = ac2.ti3
+let ti4 = ac2.ti4
+let ti5 = ac2.ti5
+let h1 = ac2.h1
+let h2 = ac2.h2
+let h3 = ac2.h3
+let lhigh = ac2.lhigh
+let llow = ac2.llow
 set wr_singlescale
 set wr_vecnames
-wrdata ota_loop.txt tv1 ti1 tv2 ti2 tv3 ti3 hb h1 h2 h3 lhigh llow
+wrdata ota_loop.txt tv1 ti1 tv2 ti2 tv3 ti3 tv4 ti4 tv5 ti5 hb h1 h2 h3 h4 h5 lhigh llow
 .endc
 .end

@@ -1,6 +1,13 @@
 * carrier
 
 .subckt carrier CLK TRIP TRIN VCM IB1 IB2 IB3 T0 T1 T2 T3 PVDD VDDA VDD VSS
+XCORE CLK TRIP TRIN VCM IB1 IB2 SSP SSN SERVOP SERVON T0 T1 T2 T3 PVDD VDDA VDD VSS carrier_core
+XSRV SSP SSN SERVOP SERVON VCM IB3 VDDA VSS ota
+.ends carrier
+
+* triangle integrator, feed-forward and servo network
+* The servo amplifier stays outside this cell, so ota_loop can open its loop at its inputs.
+.subckt carrier_core CLK TRIP TRIN VCM IB1 IB2 SSP SSN SERVOP SERVON T0 T1 T2 T3 PVDD VDDA VDD VSS
 
 * slow clock
 * CLKSLOW is (CLK + 2 VDD)/4 against CLKREF at 0.625 VDD, so a clock held at mid-rail splits the
@@ -78,7 +85,6 @@ XRSN1 TRIN SFN VSS sky130_fd_pr__res_high_po w=0.35 l=497
 XRSN2 SFN SSN VSS sky130_fd_pr__res_high_po w=0.35 l=497
 XCFP SFP VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF, pole near 300 kHz
 XCFN SFN VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XSRV SSP SSN SERVOP SERVON VCM IB3 VDDA VSS ota
 XRZP SERVON ZP VSS sky130_fd_pr__res_high_po w=0.35 l=1990 ; 2 Mohm, zero near 27 kHz with 3 pF
 XCZP ZP SSP sky130_fd_pr__cap_mim_m3_1 w=39 l=39 ; 3 pF
 XRZN SERVOP ZN VSS sky130_fd_pr__res_high_po w=0.35 l=1990
@@ -86,4 +92,4 @@ XCZN ZN SSN sky130_fd_pr__cap_mim_m3_1 w=39 l=39
 XRIP SERVOP SN VSS sky130_fd_pr__res_high_po w=0.35 l=249 ; 250 kohm injection
 XRIN SERVON SP VSS sky130_fd_pr__res_high_po w=0.35 l=249
 
-.ends carrier
+.ends carrier_core
