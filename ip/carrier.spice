@@ -92,4 +92,10 @@ XCZN ZN SSN sky130_fd_pr__cap_mim_m3_1 w=39 l=39
 XRIP SERVOP SN VSS sky130_fd_pr__res_high_po w=0.35 l=249 ; 250 kohm injection
 XRIN SERVON SP VSS sky130_fd_pr__res_high_po w=0.35 l=249
 
+* servo lead capacitors
+* Above the 27 kHz zero the 2 Mohm alone would feed the summing node, whose own capacitance then
+* puts a pole below the servo's crossover. 0.1 pF across each resistor keeps the feedback capacitive.
+XCLP SERVON ZP sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 ; 0.1 pF
+XCLN SERVOP ZN sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+
 .ends carrier_core

@@ -61,7 +61,7 @@ with their reasons in `signoff/pending`.
 | Time constant, 30 mismatch samples | at most 8 % | 1.38 to 2.48 % | | | | met |
 | Load power at 20 kHz, 0.4 W input (main_typ, main) | 0.35 to 0.45 W | 0.390 W | 0.389 W | 0.389 W | 0.389 W | met |
 | Small-step overshoot, PVDD 3.0 and 5.5 V | at most 25 % | 7.6, 6.4 % | 7.7, 10.1 % | 15.0, 20.3 % | 5.9, 14.1 % | met |
-| Differential phase margin, worst amplifier | at least 60 deg | 72.9 deg | 74.4 deg | 71.8 deg | 68.1 deg | met |
+| Differential phase margin, worst amplifier, the carrier's servo included | at least 60 deg | 72.9 deg | 74.4 deg | 71.8 deg | 68.1 deg | met |
 | Common-mode phase margin, worst amplifier | at least 45 deg | 62.2 deg | 67.7 deg | 74.5 deg | 58.1 deg | met |
 | Class-D loop margin and crossover (AC estimate, 40 ns delay) | at least 60 deg; 250 to 400 kHz | 68.0 deg; 287 to 306 kHz | 68.3 deg; 284 to 303 kHz | 69.2 deg; 285 to 304 kHz | 66.2 deg; 291 to 310 kHz | met |
 | Class-D loop gain at 20 kHz (AC estimate) | at least 30 dB | 33.2 dB | 31.1 dB | 31.8 dB | 35.5 dB | met |

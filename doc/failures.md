@@ -479,3 +479,21 @@ from `signoff sim` runs on 2026-12-20, outside CI, with the sign-off options of 
 also gave the before figure at tt. The copies with the couplings set to their means were run in
 ngspice directly on the same day. ss_cold and ff_cold were not run before the change with these
 options, and the whole-driver sign-off benches were not run with the new channel.
+
+## Carrier servo with 28 deg of phase margin
+
+The carrier's centring servo fed its summing node through the 2 Mohm of its feedback zero alone
+above 27 kHz, and the node's own capacitance (the amplifier's input, the 1 pF filter node behind
+500 kohm, the resistors) put a pole below its 1.3 to 2.4 MHz crossover. `ota_loop` did not open
+the servo, so `ota_dm_pm` passed without it. With the servo opened at its inputs, around the real
+carrier at codes 0 and 15, it read 27.7, 30.9, 28.1 and 25.1 deg at tt, ss_hot, ss_cold and
+ff_cold. A 0.1 pF MIM capacitor across each 2 Mohm resistor makes the feedback capacitive there,
+and the servo now reads 92.5, 93.5, 97.2 and 90.9 deg (crossed corners 89.2 to 95.2 deg). Its
+common-mode loop reads 68.6 to 81.6 deg in a run of its own, because with the differential
+injection on as well it read 18 deg at tt.
+
+With the servo damped, the triangle's peak at code 6 fell by about 4 % (1.033 to 0.988 of PVDD/10
+at tt, PVDD 5.5 V), the centre at CLK duty 45 and 55 % moved from at most 1.24 to 1.45 mV
+(ss_hot), and the start from a stopped clock took 1 to 2 us longer (21 to 37 us to within 20 mV).
+The figures come from `signoff sim` runs of `ota_loop`, `carrier_wave`, `carrier_duty` and
+`carrier_start` on 2026-12-21, before and after the change.
