@@ -8,10 +8,10 @@
 .include ../ip/carrier.spice
 
 * Method
-* The differential loops, the carrier's servo among them, are opened at the ota inputs by Middlebrook's double injection,
-* a series voltage source and then a shunt current source at the same point, which keeps
-* the operating point: T = (Tv*Ti - 1)/(Tv + Ti + 2). The summing nodes of integ2 are
-* high impedance, so a voltage injection alone reads high above 10 MHz.
+* The differential loops, the carrier's servo among them, are opened at the ota inputs by
+* Middlebrook's double injection, a series voltage source and then a shunt current source at
+* the same point, which keeps the operating point: T = (Tv*Ti - 1)/(Tv + Ti + 2). The summing
+* nodes of integ2 are high impedance, so a voltage injection alone reads high above 10 MHz.
 * The common-mode loop and the bias loop close inside their cells, so each return ratio is
 * taken from the reference input of its symmetric pair, T = H/(1 - H) with H the response of
 * the sensed node to the reference.
@@ -109,7 +109,7 @@ E3N h3n 0 f3 0 1.1 -1
 L3P h3p s3p 1g
 L3N h3n s3n 1g
 
-* carrier servo: the real carrier around it at codes 0 and 15, the clock held at mid-rail
+* carrier servo inside the real carrier, codes 0 and 15
 * With CLK at mid-rail the steering pair splits the sink evenly, the mean of the running carrier.
 * The carriers take their bias and VCM from a bias block of their own, so the bias loop above
 * keeps its real load. VCMS carries the ac drive of the servos' common-mode reference alone.

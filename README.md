@@ -44,7 +44,7 @@ T0 to T3, TC_CHARGE, TC_RESET and TC_CMP.
 
 ## Results
 
-The figures below come from a fresh-clone run of `.ci/run` on commit d51d9f5 on 2026-12-20 (8
+The figures below come from a fresh-clone run of `.ci/run` on commit b1fe2c6 on 2026-12-21 (8
 cores, empty HOME). Every bench that contains `integ1` simulates its extracted layout (capacitance
 only, parallel fingers merged); the other blocks are schematics with estimated wire loads. The
 real-number model is not built yet, so the model rows are open. Rows that are not met are listed
@@ -53,36 +53,36 @@ with their reasons in `signoff/pending`.
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
 | Quiescent current, zero input | at most 3 mA | 1.19 mA |  |  |  | met |
-| Efficiency at 0.4 W, PVDD 5.0 V | at least 75 % | 85.4 % | 83.4 % | 86.9 % | 87.8 % | met |
-| Load power of the efficiency run | 0.35 to 0.45 W | 0.397 W | 0.398 W | 0.397 W | 0.397 W | met |
-| Gain at 20 kHz and 50 mW, PVDD 3.0 and 5.5 V | 11.5 to 12.5 dB | 12.13, 12.10 dB | 12.13, 12.09 dB | 12.12, 12.08 dB | 12.12, 12.10 dB | met |
-| Output common mode per switching period at 0.4 W | within 100 mV | 9.2 mV | 9.1 mV | 18.1 mV | 13.7 mV | met |
+| Efficiency at 0.4 W, PVDD 5.0 V | at least 75 % | 85.5 % | 83.4 % | 87.1 % | 87.7 % | met |
+| Load power of the efficiency run | 0.35 to 0.45 W | 0.397 W | 0.396 W | 0.396 W | 0.396 W | met |
+| Gain at 20 kHz and 50 mW, PVDD 3.0 and 5.5 V | 11.5 to 12.5 dB | 12.12, 12.08 dB | 12.12, 12.08 dB | 12.11, 12.08 dB | 12.12, 12.09 dB | met |
+| Output common mode per switching period at 0.4 W | within 100 mV | 11.3 mV | 9.3 mV | 17.3 mV | 16.8 mV | met |
 | Time constant after the search (extracted `integ1`) | at most 8 % | 1.96 % | 4.21 % | 1.15 % | 1.11 % | met |
 | Time constant, 30 mismatch samples | at most 8 % | 1.38 to 2.48 % | | | | met |
-| Load power at 20 kHz, 0.4 W input (main_typ, main) | 0.35 to 0.45 W | 0.390 W | 0.389 W | 0.389 W | 0.389 W | met |
-| Small-step overshoot, PVDD 3.0 and 5.5 V | at most 25 % | 7.6, 6.4 % | 7.7, 10.1 % | 15.0, 20.3 % | 5.9, 14.1 % | met |
+| Load power at 20 kHz, 0.4 W input (main_typ, main) | 0.35 to 0.45 W | 0.389 W | 0.388 W | 0.388 W | 0.388 W | met |
+| Small-step overshoot, PVDD 3.0 and 5.5 V | at most 25 % | 8.1, 5.7 % | 6.8, 12.3 % | 8.6, 21.1 % | 4.0, 14.1 % | met |
 | Differential phase margin, worst amplifier, the carrier's servo included | at least 60 deg | 72.9 deg | 74.4 deg | 71.8 deg | 68.1 deg | met |
-| Common-mode phase margin, worst amplifier | at least 45 deg | 62.2 deg | 67.7 deg | 74.5 deg | 58.1 deg | met |
+| Common-mode phase margin, worst amplifier | at least 45 deg | 62.3 deg | 67.7 deg | 74.5 deg | 58.1 deg | met |
 | Class-D loop margin and crossover (AC estimate, 40 ns delay) | at least 60 deg; 250 to 400 kHz | 68.0 deg; 287 to 306 kHz | 68.3 deg; 284 to 303 kHz | 69.2 deg; 285 to 304 kHz | 66.2 deg; 291 to 310 kHz | met |
 | Class-D loop gain at 20 kHz (AC estimate) | at least 30 dB | 33.2 dB | 31.1 dB | 31.8 dB | 35.5 dB | met |
 | PVCM buffer phase margin, PVDD 3.0 and 5.5 V | at least 45 deg | 88.3, 77.3 deg | 88.7, 69.0 deg | 88.1, 81.0 deg | 88.2, 78.1 deg | met |
 | Start-up to settled PVCM and common modes | at most 500 us | 20.0 us | 22.5 us | 20.2 us | 18.5 us | met |
 | Search logic testbench failures, unknown outputs after reset | 0 | 0, 0 | | | | met |
 | Setup and hold slack, 5 % derate; routing violations | at least 0 ns; 0 | 298.08, 0.16 ns; 0 | | | | met |
-| Differential output, VDD late, VDDA lost, VDD sagged with a leg high | at most 50 mV | 0.0, 2.7, 21.2 mV | 0.0, 3.4, 13.4 mV | 0.0, 4.2, 3.6 mV | 0.0, 2.3, 34.5 mV | met |
-| Output before the supply faults, 0.3 V in; output with a leg held | 900 to 1500 mV; at least 2700 mV | 1204, 4537 mV | 1204, 4439 mV | 1207, 4592 mV | 1204, 4605 mV | met |
+| Differential output, VDD late, VDDA lost, VDD sagged with a leg high | at most 50 mV | 0.0, 2.7, 21.1 mV | 0.0, 3.4, 13.4 mV | 0.0, 4.2, 3.6 mV | 0.0, 2.3, 34.5 mV | met |
+| Output before the supply faults, 0.3 V in; output with a leg held | 900 to 1500 mV; at least 2700 mV | 1197, 4537 mV | 1206, 4439 mV | 1205, 4592 mV | 1192, 4606 mV | met |
 | Bridge edges in 10 us at zero input, matched driver (`dc_rest`, 1.25 ns step) | 0 | 0 | 0 | 0 | 0 | met |
-| Quiescent current, three mismatch samples | at most 3 mA | 1.62, 1.81, 1.66 mA | | | | met |
-| Output offset before any trim, matched driver; three mismatch samples | reported | 0.0 mV; -7.4, 8.0, 0.2 mV | 0.0 mV | 0.0 mV | -0.9 mV | reported |
-| Recovery after a 6 dB overdrive | at most 5 us | not settled | 8.25 us | not settled | 12.75 us | missed |
+| Quiescent current, three mismatch samples | at most 3 mA | 1.95, 1.51, 1.69 mA | | | | met |
+| Output offset before any trim, matched driver; three mismatch samples | reported | 0.0 mV; -9.1, 8.6, 3.6 mV | 0.0 mV | 0.0 mV | 1.9 mV | reported |
+| Recovery after a 6 dB overdrive | at most 5 us | not settled | 9.8 us | not settled | 4.3 us | missed |
 | Summing nodes in the overdrive | 0.85 to 1.35 V | no value | 0.92 to 1.24 V | no value | 0.93 to 1.24 V | no value at tt and ss_cold |
 | Level shifter output with its input low, PVDD 3.0 and 5.5 V | at most 0.5 V | 0.05, 0.11 V | 0.06, 0.11 V | 0.05, 0.10 V | 0.05, 0.10 V | met |
 | VDD detector margin, PVDD 3.0 and 5.5 V | at least 0 mV | 100, 193 mV | 100, 198 mV | 97, 190 mV | 102, 193 mV | met |
 | Filter output for a 3.5 ns pulse; width of 9 and 20 ns pulses | at most 0.5 V; within 1 ns | 1.1 mV; 9.22, 20.26 ns | 1.3 mV; 9.24, 20.45 ns | 0.9 mV; 9.04, 20.22 ns | 0.8 mV; 9.14, 20.14 ns | met |
 | Filter width of a 5 ns pulse | 4 to 6 ns | dropped | dropped | dropped | 5.01 ns | missed |
-| Carrier peak over PVDD/10 at code 6, PVDD 3.0 and 5.5 V | 0.65 to 1.45 | 1.04, 1.03 | 0.74, 0.72 | 0.82, 0.82 | 1.42, 1.42 | met |
-| Carrier centre at CLK duty 45 and 55 % | within 20 mV | -0.19, 0.28 mV | -1.00, 1.24 mV | -0.43, 0.57 mV | -0.08, 0.20 mV | met |
-| Summing nodes with the bridge held clipped (integ1, integ2) | 0.85 to 1.35 V | 1.18 to 1.24, 0.91 to 0.97 V | 1.16 to 1.24, 0.92 to 0.95 V | 1.10 to 1.33, 0.87 to 0.93 V | 1.18 to 1.25, 0.92 to 1.02 V | met |
+| Carrier peak over PVDD/10 at code 6, PVDD 3.0 and 5.5 V | 0.65 to 1.45 | 0.99, 0.99 | 0.70, 0.69 | 0.78, 0.78 | 1.38, 1.39 | met |
+| Carrier centre at CLK duty 45 and 55 % | within 20 mV | -0.27, 0.36 mV | -1.19, 1.45 mV | -0.58, 0.75 mV | -0.11, 0.19 mV | met |
+| Summing nodes with the bridge held clipped (integ1, integ2) | 0.85 to 1.35 V | 1.18 to 1.24, 0.91 to 0.97 V | 1.16 to 1.24, 0.92 to 0.95 V | 1.10 to 1.33, 0.88 to 0.93 V | 1.17 to 1.25, 0.92 to 1.02 V | met |
 | PVCM while sourcing 20 mA, PVDD 3.0 and 5.5 V | within 20 mV | -22.6, -14.7 mV | -28.4, -19.0 mV | -18.5, -11.2 mV | -18.9, -11.8 mV | missed at PVDD 3.0, tt and ss_hot |
 | Output power at 1 % THD+N, THD+N at 0.1 W, model agreement | | | | | | not built |
 | Area of the drawn first integrator | reported | 114,149 um2 | | | | reported |
@@ -277,29 +277,29 @@ The cut is 2.1 times, short of the 2.5 times of the plan (pending list). The las
 output clamps of `integ2` (22 devices) to the 8627298 circuit. The first commit ran with a 20 ns
 step, which the design review found not converged (D2).
 
-The table gives each bench's runs in the `.ci/run` of commit d51d9f5 named under Results, with
-the wall time of each run, which is its CPU time within a few percent because the sign-off ran at
-most eight runs on 8 cores and nothing else ran beside it. The runs summed to 466 CPU minutes
-(`time` reported 472 minutes of user time for the whole of `.ci/run`), and `.ci/run` took 68.8
-minutes of wall time. The whole-driver harness now keeps ngspice's default tolerances, `dc_rest`
-runs on a 1.25 ns step, and the overload bench runs at four corners, so the sign-off is about three
-times its 150 CPU minutes (pending list). The longest run, 27.8 minutes, is just under a third of
-its 90-minute time-out. The CI run of commit e52051c, before these changes, took 298 CPU minutes
-and 43.6 minutes of wall time, and the last CI run before this work's changes to the cost (commit
-3c0e02b) 805 CPU minutes and 115.8 minutes.
+The table gives each bench's runs in the `.ci/run` of commit b1fe2c6 named under Results, with
+the wall time of each run (from the first to the last file of its run folder), which is its CPU
+time within a few percent because the sign-off ran at most eight runs on 8 cores and nothing else
+ran beside it. The runs summed to 341 CPU minutes (`time` reported 352 minutes of user time for
+the whole of `.ci/run`), and `.ci/run` took 50.5 minutes of wall time. The longest run,
+`tone_400mw` at 18.8 minutes, is about a fifth of its 90-minute time-out. The run of commit d51d9f5
+on 2026-12-20 took 466 CPU minutes and 68.8 minutes. Most of the difference is not the circuit's:
+`tc_search`, which has no carrier and did not change, took 7.4 CPU minutes against 14.2, so this
+machine or its load differed between the two runs. The sign-off is still over twice the 150 CPU
+minutes of the plan (pending list).
 
 | Bench | Runs | CPU, min | Longest run, min |
 |---|---|---|---|
-| `tone_50mw` | 8 | 165.7 | 27.3 |
-| `tone_400mw` | 4 | 90.7 | 27.8 |
-| `supply_loss` | 4 | 45.6 | 12.3 |
-| `dc_load` | 4 | 37.4 | 12.5 |
-| `overload` | 4 | 37.0 | 10.7 |
-| `dc_rest` | 4 | 34.1 | 9.7 |
-| `tc_search` (4 corners and 30 mismatch samples) | 34 | 14.2 | 0.6 |
-| `dc_idle` (3 mismatch samples) | 3 | 10.8 | 3.9 |
-| `shifter_chain` | 8 | 10.6 | 1.5 |
-| `carrier_duty`, `carrier_wave` | 12 | 10.2 | 1.7 |
-| `mod_logic_filter`, `integ2_step`, `startup` | 12 | 7.9 | 1.0 |
-| `ota_loop`, `pvcm_loop`, `pvcm_dc` | 20 | 1.3 | 0.2 |
-| Sum | 117 | 466 | |
+| `tone_50mw` | 8 | 117.5 | 18.0 |
+| `tone_400mw` | 4 | 61.0 | 18.8 |
+| `supply_loss` | 4 | 32.7 | 9.9 |
+| `overload` | 4 | 29.4 | 10.1 |
+| `dc_rest` | 4 | 28.7 | 7.6 |
+| `dc_load` | 4 | 27.5 | 8.7 |
+| `shifter_chain` | 8 | 10.1 | 1.4 |
+| `dc_idle` (3 mismatch samples) | 3 | 9.6 | 3.3 |
+| `carrier_duty`, `carrier_wave` | 12 | 9.1 | 1.4 |
+| `tc_search` (4 corners and 30 mismatch samples) | 34 | 7.4 | 0.4 |
+| `mod_logic_filter`, `integ2_step`, `startup` | 12 | 5.8 | 0.9 |
+| `ota_loop`, `pvcm_loop`, `pvcm_dc` | 20 | 2.7 | 0.9 |
+| Sum | 117 | 341 | |
