@@ -25,7 +25,7 @@ its lead capacitors. Budgets are the plan's. A miss is either mended and kept as
 | `integ1`, `integ1_step` | tau 0.73 us | tau 1.44 us | tau 1.30 us | tau 0.77 us | met (untrimmed code 6) |
 | `integ1` and `integ2`, `integ2_step` (clipped) | integ1 1.17 to 1.36 V, integ2 0.87 to 0.94 V | integ1 0.99 to 1.09 V, integ2 0.96 to 0.99 V | integ1 1.16 to 1.24 V, integ2 0.91 to 0.97 V | integ1 1.19 to 1.24 V, integ2 0.91 to 0.97 V | integ1 12.5 mV over 1.35 V at ss_cold_fastrc, listed |
 | `carrier`, `carrier_wave` | 0.798 V (1.451 of PVDD/10) | 0.198 V (0.66) | 0.376 V (0.75) | 0.690 V (1.38) | over the 1.45 of the row at code 6 at ss_cold_fastrc, listed; in the driver the search trims the RC part |
-| `carrier` servo, `ota_loop` | 91.0 deg | 94.0 deg | 95.2 deg | 89.3 deg | met |
+| `carrier` servo, `ota_loop` (worse of codes 0 and 15) | 91.0 deg | 94.0 deg | 95.2 deg | 89.2 deg | met |
 | `comparator`, `comparator_delay` | 6.6 ns, -0.20 mV | 4.5 ns, 1.17 mV | 6.4 ns, 0.30 mV | 5.6 ns, 0.30 mV | met |
 | `mod_logic`, `mod_logic_filter` | 3.5 ns dropped, 9 ns to 9.19 ns, 5 ns dropped | 3.5 ns dropped, 9 ns to 9.05 ns, 5 ns dropped | 3.5 ns dropped, 9 ns to 9.10 ns, 5 ns dropped | 3.5 ns dropped, 5 ns to 5.12 ns | 5 ns dropped at three, listed with the locked corners' miss |
 | `level_shifter`, `shifter_chain` | 0.97 ns, no lock | 1.77 ns, no lock | 0.93 ns, no lock | 0.94 ns, no lock | met |

@@ -494,6 +494,6 @@ injection on as well it read 18 deg at tt.
 
 With the servo damped, the triangle's peak at code 6 fell by about 4 % (1.033 to 0.988 of PVDD/10
 at tt, PVDD 5.5 V), the centre at CLK duty 45 and 55 % moved from at most 1.24 to 1.45 mV
-(ss_hot), and the start from a stopped clock took 1 to 2 us longer (21 to 37 us to within 20 mV).
+(ss_hot), and the start from a stopped clock took at most 1 us longer (21 to 37 us to within 20 mV).
 The figures come from `signoff sim` runs of `ota_loop`, `carrier_wave`, `carrier_duty` and
 `carrier_start` on 2026-12-21, before and after the change.
