@@ -1,5 +1,11 @@
 * pvcm_buffer
+* The buffer senses its own pin. Its amplifier is the cell pvcm_buffer_core, whose sensing input
+* has a port of its own, so that pvcm_loop can open the loop there.
 .subckt pvcm_buffer PVCM PVDD PGND
+Xcore PVCM PVCM PVDD PGND pvcm_buffer_core
+.ends pvcm_buffer
+
+.subckt pvcm_buffer_core PVCM SENSE PVDD PGND
 
 * PVDD/2 reference
 XRtop PVDD reference PGND sky130_fd_pr__res_high_po w=0.35 l=600
@@ -22,7 +28,7 @@ XMstart5 bias_p start_up PGND PGND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 
 
 * error amplifier
 XMtail tail bias_n PGND PGND sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMinp mirror PVCM tail PGND sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMinp mirror SENSE tail PGND sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMinn high reference tail PGND sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMload1 mirror mirror PVDD PVDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMload2 high mirror PVDD PVDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -49,4 +55,4 @@ XMfeed_p gate_p bias_n PGND PGND sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=2.9 as
 XMout_p PVCM high PVDD PVDD sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 nf=2 m=6 ad=58 as=58 pd=201.16 ps=401.16 ; sources 20 mA at PVDD 3.0 V, ss, -40 C
 XMout_n PVCM low PGND PGND sky130_fd_pr__nfet_g5v0d10v5 w=75 l=0.5 nf=2 m=2 ad=21.75 as=21.75 pd=76.16 ps=151.16 ; sinks 20 mA at PVDD 3.0 V, ss, -40 C
 
-.ends pvcm_buffer
+.ends pvcm_buffer_core
