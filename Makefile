@@ -33,7 +33,7 @@ corners: rtl layout
 crossed:
 	$(SIGNOFF) sim bench/crossed.toml ota_ac cap_bank_ac integ1_step comparator_delay bias_op bias_startup \
 		tc_replica_search tc_comparator_offset carrier_wave_crossed shifter_chain_crossed \
-		mod_logic_filter_crossed gate_driver_dead_crossed integ2_step_crossed ota_loop --corner $(CROSSED) -j $(JOBS) --out build/crossed
+		mod_logic_filter_crossed gate_driver_dead_crossed integ2_step_crossed ota_loop pvcm_loop --corner $(CROSSED) -j $(JOBS) --out build/crossed
 
 # Run each whole-driver bench at tt with a four times smaller maximum step
 converge: rtl layout

@@ -5,7 +5,7 @@ The plan of ketlev was reviewed before any circuit was designed. The reviewers h
 plan and worked from the requirements and the plan alone, by reading and arithmetic. Each finding
 below was checked against the kit's model files and fixed in the plan before design started, and
 no requirement was eased. A second reading of the plan later added the cases C1 and C2. The review
-of the first cut (D1 to D13) and the review of the plan changed after it (P1 to P5) follow in a
+of the first cut (D1 to D14) and the review of the plan changed after it (P1 to P5) follow in a
 second table.
 
 The column "Covered" says whether the named bench or test runs in CI today.
@@ -244,6 +244,11 @@ whether it runs in CI.
      - The carrier's servo amplifier had 25 to 31 deg of margin, and ``ota_loop`` did not open it.
      - 0.1 pF across each 2 Mohm servo feedback resistor, 91 to 97 deg.
      - ``ota_loop`` (ota_dm_pm) opens the servo, every corner, in CI.
+   * - D14
+     - medium
+     - At 20 mA the PVCM buffer had 11 to 46 deg of margin, and ``pvcm_loop`` ran it unloaded.
+     - A lag network on each output gate, 61 to 80 deg.
+     - ``pvcm_loop`` (pvcm_pm) at no load and 20 mA either way, every corner, in CI.
    * - P1
      - high
      - A VDD-absent detector tripping near 1 V left a band of VDD where neither input could flip

@@ -32,9 +32,18 @@ XMinp mirror SENSE tail PGND sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8
 XMinn high reference tail PGND sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMload1 mirror mirror PVDD PVDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMload2 high mirror PVDD PVDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* The resistor sets the first stage's gain. 8 Mohm holds PVCM within about 20 mV at 20 mA and
-* keeps the stage's pole far enough above the crossover that the 1 uF capacitor sets.
-XRgain high mirror PGND sky130_fd_pr__res_high_po w=0.35 l=8000
+* The resistor sets the first stage's dc gain. 8 Mohm holds PVCM within about 20 mV at 20 mA.
+XRgain high lag_h PGND sky130_fd_pr__res_high_po w=0.35 l=1500
+XRgain2 lag_h mirror PGND sky130_fd_pr__res_high_po w=0.35 l=6500
+
+* lag compensation
+* The 1 uF capacitor sets the dominant pole, and the crossover rises with the output devices'
+* transconductance, 20 to 60 times from no load to 20 mA. Above about 5 kHz each output gate
+* node sees 1.5 Mohm instead of its dc impedance, so its gain falls, and at 20 mA the crossover
+* stays below the gate nodes' own poles. The dc gain, and with it the accuracy, is unchanged.
+XClag_h lag_h mirror sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=16 ; 29 pF, 8 Mohm falls to 1.5 Mohm from 0.8 to 4.5 kHz
+XRlag_l low lag_l PGND sky130_fd_pr__res_high_po w=0.35 l=1500 ; the NMOS gate has no dc resistor of its own
+XClag_l lag_l PGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=16 ; 29 pF, zero at 3.7 kHz with 1.5 Mohm
 
 * class-AB control
 XMsource high bias_p PVDD PVDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58

@@ -65,8 +65,8 @@ with their reasons in `signoff/pending`.
 | Common-mode phase margin, worst amplifier | at least 45 deg | 62.3 deg | 67.7 deg | 74.5 deg | 58.1 deg | met |
 | Class-D loop margin and crossover (AC estimate, 40 ns delay) | at least 60 deg; 250 to 400 kHz | 68.0 deg; 287 to 306 kHz | 68.3 deg; 284 to 303 kHz | 69.2 deg; 285 to 304 kHz | 66.2 deg; 291 to 310 kHz | met |
 | Class-D loop gain at 20 kHz (AC estimate) | at least 30 dB | 33.2 dB | 31.1 dB | 31.8 dB | 35.5 dB | met |
-| PVCM buffer phase margin, PVDD 3.0 and 5.5 V | at least 45 deg | 88.3, 77.3 deg | 88.7, 69.0 deg | 88.1, 81.0 deg | 88.2, 78.1 deg | met |
-| Start-up to settled PVCM and common modes | at most 500 us | 20.0 us | 22.5 us | 20.2 us | 18.5 us | met |
+| PVCM buffer phase margin at no load and 20 mA either way, PVDD 3.0 and 5.5 V (`signoff sim`, see below) | at least 45 deg | 65.8, 66.5 deg | 67.7, 65.6 deg | 63.5, 60.7 deg | 65.2, 66.6 deg | met |
+| Start-up to settled PVCM and common modes (`signoff sim`, see below) | at most 500 us | 66.6 us | 90.7 us | 67.3 us | 53.3 us | met |
 | Search logic testbench failures, unknown outputs after reset | 0 | 0, 0 | | | | met |
 | Setup and hold slack, 5 % derate; routing violations | at least 0 ns; 0 | 298.08, 0.16 ns; 0 | | | | met |
 | Differential output, VDD late, VDDA lost, VDD sagged with a leg high | at most 50 mV | 0.0, 2.7, 21.1 mV | 0.0, 3.4, 13.4 mV | 0.0, 4.2, 3.6 mV | 0.0, 2.3, 34.5 mV | met |
@@ -86,6 +86,12 @@ with their reasons in `signoff/pending`.
 | PVCM while sourcing 20 mA, PVDD 3.0 and 5.5 V | within 20 mV | -22.6, -14.7 mV | -28.4, -19.0 mV | -18.5, -11.2 mV | -18.9, -11.8 mV | missed at PVDD 3.0, tt and ss_hot |
 | Output power at 1 % THD+N, THD+N at 0.1 W, model agreement | | | | | | not built |
 | Area of the drawn first integrator | reported | 114,149 um2 | | | | reported |
+
+The PVCM buffer's margin and the start-up rows come from `signoff sim` runs of `pvcm_loop` and
+`startup` at the four corners on 2026-12-21, after the lag network went into the buffer; the other
+rows come from the CI run of b1fe2c6, whose whole-driver benches had the buffer without it.
+`pvcm_loop` opens the buffer's loop at its sensing input with no load and with 20 mA sourced and
+sunk, and gives the worst of the three; the margin is least sourcing at ss_cold, PVDD 5.5 V.
 
 The small-step overshoot is the output averaged over one carrier period. At ss_cold and PVDD
 5.5 V it follows a wander of the per-period output after the step that the 5 ns step does not
@@ -172,7 +178,7 @@ the reason for each.
 | `level_shifter` | `ip/level_shifter.spice` | 1.8 V to PVDD latch set and reset from PGND, with a VDD-absent detector |
 | `gate_driver` | `ip/gate_driver.spice` | break-before-make drive of one leg |
 | `power_stage` | `ip/power_stage.spice` | P, N and the common-mode pair A and B of one leg, with metal estimates |
-| `pvcm_buffer` | `ip/pvcm_buffer.spice` | PVDD/2 divider and class-AB buffer for PVCM |
+| `pvcm_buffer` | `ip/pvcm_buffer.spice` | PVDD/2 divider and class-AB buffer for PVCM, with a lag network on each output gate that holds its margin from no load to 20 mA |
 | `tc_replica` | `ip/tc_replica.spice` | replica RC, its charge and reset switches and threshold |
 | `tc_comparator` | `ip/tc_comparator.spice` | auto-zeroed preamplifier and clocked latch |
 | `tc_search` | `rtl/tc_search.sv` | four-step successive-approximation search of the banks' code |

@@ -13,10 +13,11 @@ of them with `make crossed` (configuration `bench/crossed.toml`). They are not p
 
 The figures come from the runs of 2026-12-20 in `build/crossed` (block benches as committed with
 this table). The `integ1_step`, `integ2_step`, `carrier_wave` and `tc_replica_search` rows were run
-again with `signoff sim` after the bank units were resized (drawn unit 15.22 um, other banks
-15.66 um), and the `carrier_wave` and `ota_loop` rows on 2026-12-21 after the carrier's servo got
-its lead capacitors. Budgets are the plan's. A miss is either mended and kept as a row, or listed in
-`signoff/pending` under the key `crossed_corners`.
+again with `signoff sim` after the bank units were resized (drawn unit 15.22 um, other banks 15.66
+um), the `carrier_wave` and `ota_loop` rows on 2026-12-21 after the carrier's servo got its lead
+capacitors, and the `pvcm_loop` row on the same day after the PVCM buffer got its lag network.
+Budgets are the plan's. A miss is either mended and kept as a row, or listed in `signoff/pending`
+under the key `crossed_corners`.
 
 | Block, bench | ss_cold_fastrc | ff_hot_low | tt_rc_high | tt_rc_low | Result |
 |---|---|---|---|---|---|
@@ -26,6 +27,7 @@ its lead capacitors. Budgets are the plan's. A miss is either mended and kept as
 | `integ1` and `integ2`, `integ2_step` (clipped) | integ1 1.17 to 1.36 V, integ2 0.87 to 0.94 V | integ1 0.99 to 1.09 V, integ2 0.96 to 0.99 V | integ1 1.16 to 1.24 V, integ2 0.91 to 0.97 V | integ1 1.19 to 1.24 V, integ2 0.91 to 0.97 V | integ1 12.5 mV over 1.35 V at ss_cold_fastrc, listed |
 | `carrier`, `carrier_wave` | 0.798 V (1.451 of PVDD/10) | 0.198 V (0.66) | 0.376 V (0.75) | 0.690 V (1.38) | over the 1.45 of the row at code 6 at ss_cold_fastrc, listed; in the driver the search trims the RC part |
 | `carrier` servo, `ota_loop` (worse of codes 0 and 15) | 91.0 deg | 94.0 deg | 95.2 deg | 89.2 deg | met |
+| `pvcm_buffer`, `pvcm_loop` (worst of no load and 20 mA either way, PVDD 3.0 and 5.5 V) | 64.1 deg | 66.3 deg | 64.0 deg | 66.2 deg | met |
 | `comparator`, `comparator_delay` | 6.6 ns, -0.20 mV | 4.5 ns, 1.17 mV | 6.4 ns, 0.30 mV | 5.6 ns, 0.30 mV | met |
 | `mod_logic`, `mod_logic_filter` | 3.5 ns dropped, 9 ns to 9.19 ns, 5 ns dropped | 3.5 ns dropped, 9 ns to 9.05 ns, 5 ns dropped | 3.5 ns dropped, 9 ns to 9.10 ns, 5 ns dropped | 3.5 ns dropped, 5 ns to 5.12 ns | 5 ns dropped at three, listed with the locked corners' miss |
 | `level_shifter`, `shifter_chain` | 0.97 ns, no lock | 1.77 ns, no lock | 0.93 ns, no lock | 0.94 ns, no lock | met |

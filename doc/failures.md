@@ -497,3 +497,32 @@ at tt, PVDD 5.5 V), the centre at CLK duty 45 and 55 % moved from at most 1.24 t
 (ss_hot), and the start from a stopped clock took at most 1 us longer (21 to 37 us to within 20 mV).
 The figures come from `signoff sim` runs of `ota_loop`, `carrier_wave`, `carrier_duty` and
 `carrier_start` on 2026-12-21, before and after the change.
+
+## PVCM buffer with 11 deg of phase margin at 20 mA
+
+`pvcm_loop` ran the buffer with no load current, where the 1 uF capacitor sets a crossover of 3 to
+22 kHz. The output devices' transconductance rises 20 times sinking 20 mA and 57 times sourcing it
+(tt, PVDD 5.5 V), and the crossover with it, to 115 to 342 kHz, past the poles of the output gate
+nodes. Sinking is worse: the floating NMOS of the class-AB pair turns off, the NMOS gate node is
+left with no resistance of its own, and its gain rises to 66 dB with a pole between 10 and 30 kHz.
+Opened at the gate of the input pair by double injection, the buffer read 11.0 to 14.4 deg sinking
+at PVDD 5.5 V and 36.7 to 45.5 deg sourcing.
+
+Three changes were tried before the kept one (`signoff sim` of `pvcm_loop` and `pvcm_dc` at tt,
+ss_hot, ss_cold and ff_cold, PVDD 3.0 and 5.5 V). An 8 Mohm resistor from the NMOS gate to its
+translinear reference gave 20.6 to 47.1 deg sinking and moved the sink figure from 9.2 to 16.5 mV at
+ss_hot, PVDD 3.0 V. The 8 Mohm gain resistor split into 2 and 6 Mohm with 20 pF across the 6 Mohm,
+and the same at the NMOS gate, gave 54.9 deg at worst. A series 1.5 Mohm and 30 pF from each gate to
+its own rail gave 50.3 deg at worst (sourcing at ss_cold, PVDD 5.5 V).
+
+Kept: the gain resistor is 1.5 plus 6.5 Mohm with 29 pF of MIM across the 6.5 Mohm, and the NMOS
+gate has a series 1.5 Mohm and 29 pF to PGND. Above about 5 kHz each gate node sees 1.5 Mohm, so the
+crossover at 20 mA stays below the gate poles, and the dc gain is unchanged: pvcm_source and
+pvcm_sink read the same to 0.01 mV. The margin is 60.7 to 80.0 deg over the three loads, the four
+corners and both PVDD; with no load it fell from 69.7 to 88.8 deg to 63.5 to 70.6 deg, because the
+lag's poles and zeros (0.8 to 4.5 kHz) sit near the crossover there (2.0 to 8.4 kHz). They also give
+the settling a slow tail: start-up to settled PVCM went from 18.5 to 22.5 us in the CI run of
+b1fe2c6 to 53.3 to 90.7 us in `signoff sim` of `startup` (row: at most 500 us), and a 10 mA load
+step at tt, PVDD 3.0 V moved PVCM by at most 30.5 mV instead of 21.2 mV (a transient run of the
+buffer alone). Sinking 20 mA, the closed-loop impedance at PVCM peaks at most 1.2 times above the
+bare capacitor's, against 4.4 times before (an AC run of the buffer alone at tt and at ss, 125 C).
