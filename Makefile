@@ -10,7 +10,7 @@ BENCHES := $(WHOLE_DRIVER) dc_idle tc_search startup carrier_wave carrier_duty s
 	ota_loop pvcm_dc pvcm_loop logic flow
 CROSSED := ss_cold_fastrc,ff_hot_low,tt_rc_high,tt_rc_low
 
-.PHONY: all rtl typ corners crossed converge mc test pytest signoff core layout thd flow datasheet clean
+.PHONY: all rtl stress typ corners crossed converge mc test pytest signoff core layout thd flow datasheet clean
 
 all: rtl
 
@@ -20,6 +20,14 @@ rtl: build/rtl/tc_search.vvp
 build/rtl/tc_search.vvp: rtl/tc_search.sv bench/cosim/tc_search_cosim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ -s tc_search_cosim bench/cosim/tc_search_cosim.sv rtl/tc_search.sv
+
+# Write the gate-voltage lines of the benches that judge every g5v0d10v5 device (committed)
+STRESS_DECKS := bench/tone_400mw.sp bench/blocks/bridge_package.sp
+stress:
+	for deck in $(STRESS_DECKS); do \
+		name=$$(basename $$deck .sp); \
+		$(PYTHON) tools/gate_stress.py $$deck bench/stress/$${name}_save.inc bench/stress/$${name}_check.inc --cells ip/*.spice || exit 1; \
+	done
 
 # Run the whole-driver benches at the typical corner
 typ: rtl layout

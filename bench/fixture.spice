@@ -1,5 +1,7 @@
 * ketlev bench fixture
 
+.include package.spice
+
 * fixture values
 .param duty = 0.5
 .param clock_period = 1u
@@ -35,6 +37,14 @@ vvdd vdd_src 0 pwl(0 0 {supply_ramp} {vdd*vdd_early} {vdd_rise} {vdd*vdd_early} 
 rvdd vdd_src VDD {supply_source}
 cvdd VDD 0 {supply_decoupling}
 
+* package of the 1.8 V pins, the board's ground at node 0
+* The die nodes carry _DIE. The bridge's pins are in the harness.
+xpkg_vdda VDDA_DIE VDDA package_signal
+xpkg_vdd VDD_DIE VDD package_signal
+xpkg_vss VSS_DIE 0 package_signal
+xpkg_vref VREF_DIE VREF package_signal
+xpkg_clk CLK_DIE CLK package_signal
+
 * reference and clock
 vvref vref_src 0 {vref_level}
 rvref vref_src VREF {vref_source}
@@ -46,21 +56,21 @@ rclk clk_src CLK {clock_source}
 vrst rst_src 0 pwl(0 0 {release_time} 0 {release_time+clock_edge} {vdd})
 rrst rst_src RST_N {clock_source}
 
-* search logic, cosimulated from the RTL, with kit output buffers
+* search logic on the die, cosimulated from the RTL, with kit output buffers
 .model logic_in adc_bridge(in_low={vdd/2} in_high={vdd/2})
 .model logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n)
 .model search_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/tc_search.vvp"]
-alogic_in [TC_CMP RST_N CLK] [d_cmp d_rst_n d_clk] logic_in
+alogic_in [TC_CMP RST_N CLK_DIE] [d_cmp d_rst_n d_clk] logic_in
 asearch [d_cmp d_rst_n d_clk] [d_trim3 d_trim2 d_trim1 d_trim0 d_reset d_charge d_done d_hold] search_logic
 alogic_out [d_trim3 d_trim2 d_trim1 d_trim0 d_reset d_charge d_done d_hold] [trim3_q trim2_q trim1_q trim0_q reset_q charge_q done_q hold_q] logic_out
-xbuf_trim3 trim3_q 0 0 VDD VDD T3 sky130_fd_sc_hd__buf_2
-xbuf_trim2 trim2_q 0 0 VDD VDD T2 sky130_fd_sc_hd__buf_2
-xbuf_trim1 trim1_q 0 0 VDD VDD T1 sky130_fd_sc_hd__buf_2
-xbuf_trim0 trim0_q 0 0 VDD VDD T0 sky130_fd_sc_hd__buf_2
-xbuf_reset reset_q 0 0 VDD VDD TC_RESET sky130_fd_sc_hd__buf_2
-xbuf_charge charge_q 0 0 VDD VDD TC_CHARGE sky130_fd_sc_hd__buf_2
-xbuf_done done_q 0 0 VDD VDD DONE sky130_fd_sc_hd__buf_2
-xbuf_hold hold_q 0 0 VDD VDD HOLD sky130_fd_sc_hd__buf_2
+xbuf_trim3 trim3_q VSS_DIE VSS_DIE VDD_DIE VDD_DIE T3 sky130_fd_sc_hd__buf_2
+xbuf_trim2 trim2_q VSS_DIE VSS_DIE VDD_DIE VDD_DIE T2 sky130_fd_sc_hd__buf_2
+xbuf_trim1 trim1_q VSS_DIE VSS_DIE VDD_DIE VDD_DIE T1 sky130_fd_sc_hd__buf_2
+xbuf_trim0 trim0_q VSS_DIE VSS_DIE VDD_DIE VDD_DIE T0 sky130_fd_sc_hd__buf_2
+xbuf_reset reset_q VSS_DIE VSS_DIE VDD_DIE VDD_DIE TC_RESET sky130_fd_sc_hd__buf_2
+xbuf_charge charge_q VSS_DIE VSS_DIE VDD_DIE VDD_DIE TC_CHARGE sky130_fd_sc_hd__buf_2
+xbuf_done done_q VSS_DIE VSS_DIE VDD_DIE VDD_DIE DONE sky130_fd_sc_hd__buf_2
+xbuf_hold hold_q VSS_DIE VSS_DIE VDD_DIE VDD_DIE HOLD sky130_fd_sc_hd__buf_2
 
 * preset bridge supply
 .ic v(PVDD)={pvdd}

@@ -36,15 +36,14 @@ lspeaker speaker_mid OUTN {speaker_inductance}
 cpvcm PVCM pvcm_esr_node {pvcm_capacitance}
 rpvcm_esr pvcm_esr_node 0 {pvcm_esr}
 
-* bond wires and package, estimates for 1.5 mm of 25 um gold and the lead frame
-.param bond_resistance = 80m
-rbond_pvdd PVDD PVDD_DIE {bond_resistance}
-rbond_pgnd PGND_DIE 0 {bond_resistance}
-rbond_outp OUTP_DIE OUTP {bond_resistance}
-rbond_outn OUTN_DIE OUTN {bond_resistance}
-rbond_pvcm PVCM_DIE PVCM {bond_resistance}
+* package of the bridge pins (bench/package.spice)
+xpkg_pvdd PVDD_DIE PVDD package_power
+xpkg_pgnd PGND_DIE 0 package_power
+xpkg_outp OUTP_DIE OUTP package_output
+xpkg_outn OUTN_DIE OUTN package_output
+xpkg_pvcm PVCM_DIE PVCM package_signal
 
-xdut INP INN OUTP_DIE OUTN_DIE PVCM_DIE PVDD_DIE PGND_DIE VDDA VDD 0 VREF CLK HOLD T0 T1 T2 T3 TC_CHARGE TC_RESET TC_CMP ketlev
+xdut INP INN OUTP_DIE OUTN_DIE PVCM_DIE PVDD_DIE PGND_DIE VDDA_DIE VDD_DIE VSS_DIE VREF_DIE CLK_DIE HOLD T0 T1 T2 T3 TC_CHARGE TC_RESET TC_CMP ketlev
 
 * preset mid-rail and the bridge gates in State 3
 .ic v(PVCM)={pvdd/2} v(PVCM_DIE)={pvdd/2} v(PVDD_DIE)={pvdd}

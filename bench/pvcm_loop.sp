@@ -1,17 +1,17 @@
 * PVCM buffer loop phase margin, at no load and at 20 mA sourced and sunk
 .include ../ip/pvcm_buffer.spice
+.include package.spice
 
 * Method
 * Each case opens the buffer's loop at its sensing input, the gate of the input pair, by
 * Middlebrook's double injection: a series voltage source and then a shunt current source at the
 * same point, which keeps the operating point. T = (Tv*Ti - 1)/(Tv + Ti + 2).
-* The buffer drives its pin through the bond wire into the 1 uF capacitor with its series
-* resistance, as in the whole-driver harness, and both legs sit at mid as in idle with the
-* speaker between them. The load cases add 20 mA, the rating of pvcm_source and pvcm_sink, from
+* The buffer drives its pin through the package (bench/package.spice) into the 1 uF capacitor
+* with its series resistance, as in the whole-driver harness, and both legs sit at mid as in idle
+* with the speaker between them. The load cases add 20 mA, the rating of pvcm_source and pvcm_sink, from
 * the die's PVCM to PGND (the buffer sources it) or from PVDD into PVCM (the buffer sinks it).
 
 .param esr = 0.05
-.param bond = 80m
 .param load = 20m
 
 Vpvdd PVDD 0 {pvdd}
@@ -22,7 +22,7 @@ Vidle idle 0 0
 Xbuffer0 pvcm0 sense0i PVDD 0 pvcm_buffer_core
 VJ0 sense0i pvcm0 dc 0 ac 1
 IJ0 0 sense0i dc 0 ac 0
-Rbond0 pvcm0 pin0 {bond}
+Xpkg0 pvcm0 pin0 package_signal
 Cext0 pin0 esr0 1u
 Resr0 esr0 0 {esr}
 Xshift0_p_up idle up0_p VDD PVDD 0 0 level_shifter
@@ -40,7 +40,7 @@ Lspeaker0 speaker0 out0_n 30u
 Xbuffer1 pvcm1 sense1i PVDD 0 pvcm_buffer_core
 VJ1 sense1i pvcm1 dc 0 ac 1
 IJ1 0 sense1i dc 0 ac 0
-Rbond1 pvcm1 pin1 {bond}
+Xpkg1 pvcm1 pin1 package_signal
 Cext1 pin1 esr1 1u
 Resr1 esr1 0 {esr}
 Iload1 pvcm1 0 {load}
@@ -59,7 +59,7 @@ Lspeaker1 speaker1 out1_n 30u
 Xbuffer2 pvcm2 sense2i PVDD 0 pvcm_buffer_core
 VJ2 sense2i pvcm2 dc 0 ac 1
 IJ2 0 sense2i dc 0 ac 0
-Rbond2 pvcm2 pin2 {bond}
+Xpkg2 pvcm2 pin2 package_signal
 Cext2 pin2 esr2 1u
 Resr2 esr2 0 {esr}
 Iload2 PVDD pvcm2 {load}

@@ -1,6 +1,7 @@
 * ketlev tone_400mw: load power and output common mode at 20 kHz and 0.4 W
 
 .include harness.spice
+.include stress/tone_400mw_save.inc
 
 * 0.894 V peak differential in gives 3.58 V peak out, 0.4 W in 16 ohm
 .param tone_input = 0.447
@@ -17,5 +18,11 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata tone_400mw.txt v(outp) v(outn) v(inp) v(inn) v(hold) v(pvdd) i(lspeaker)
+
+* largest gate voltage of the bridge's devices, once the supplies have ramped
+let gate_window = time ge 1u
+.include stress/tone_400mw_check.inc
+echo "gate_max_v = $&gate_max"
+echo "gate worst: $gate_worst"
 .endc
 .end
