@@ -38,12 +38,13 @@ rvdd vdd_src VDD {supply_source}
 cvdd VDD 0 {supply_decoupling}
 
 * package of the 1.8 V pins, the board's ground at node 0
-* The die nodes carry _DIE. The bridge's pins are in the harness.
-xpkg_vdda VDDA_DIE VDDA package_signal
-xpkg_vdd VDD_DIE VDD package_signal
-xpkg_vss VSS_DIE 0 package_signal
-xpkg_vref VREF_DIE VREF package_signal
-xpkg_clk CLK_DIE CLK package_signal
+* The die nodes carry _DIE. These pins have the package's resistance alone (bench/package.spice).
+* The bridge's pins, with their inductance, are in the harness.
+xpkg_vdda VDDA_DIE VDDA package_signal_resistive
+xpkg_vdd VDD_DIE VDD package_signal_resistive
+xpkg_vss VSS_DIE 0 package_signal_resistive
+xpkg_vref VREF_DIE VREF package_signal_resistive
+xpkg_clk CLK_DIE CLK package_signal_resistive
 
 * reference and clock
 vvref vref_src 0 {vref_level}

@@ -20,3 +20,12 @@ rbond bond pin 50m ; estimate, 80 mohm / 2 + 10 mohm
 lbond die bond 2.0n ; estimate, 1.5 nH + 0.5 nH
 rbond bond pin 90m ; estimate, 80 mohm + 10 mohm
 .ends package_signal
+
+* VDDA, VDD, VSS, VREF and CLK of the whole-driver fixture, resistance alone
+* With the inductance of these pins and no decoupling of the 1.8 V rails on the die, a 24 us copy
+* of tone_400mw at tt took 3.2 times the time points of the same run without it, and the sign-off
+* would not finish in CI, so the whole-driver benches leave it out (signoff/pending).
+* bridge_package keeps it on VDD and VSS.
+.subckt package_signal_resistive die pin
+rbond die pin 90m ; estimate, as package_signal
+.ends package_signal_resistive

@@ -5,7 +5,7 @@ The plan of ketlev was reviewed before any circuit was designed. The reviewers h
 plan and worked from the requirements and the plan alone, by reading and arithmetic. Each finding
 below was checked against the kit's model files and fixed in the plan before design started, and
 no requirement was eased. A second reading of the plan later added the cases C1 and C2. The review
-of the first cut (D1 to D14) and the review of the plan changed after it (P1 to P5) follow in a
+of the first cut (D1 to D15) and the review of the plan changed after it (P1 to P5) follow in a
 second table.
 
 The column "Covered" says whether the named bench or test runs in CI today.
@@ -206,8 +206,8 @@ whether it runs in CI.
    * - D8
      - medium
      - Few wire loads, no resistance in the power paths, and none on the gate nets.
-     - Estimated metal resistance of OUT, PVDD and PGND inside ``power_stage``, bond resistance in
-       the harness, and capacitance on the long nets of ``ketlev``. The gate-net estimates came
+     - Estimated metal resistance of OUT, PVDD and PGND inside ``power_stage``, the package in the
+       harness (D15), and capacitance on the long nets of ``ketlev``. The gate-net estimates came
        with the rate-controlled driver, which was not kept.
      - The whole-driver benches, every corner, in CI. Gate-net loads are on the pending list.
    * - D9
@@ -249,6 +249,11 @@ whether it runs in CI.
      - At 20 mA the PVCM buffer had 11 to 46 deg of margin, and ``pvcm_loop`` ran it unloaded.
      - A lag network on each output gate, 61 to 80 deg.
      - ``pvcm_loop`` (pvcm_pm) at no load and 20 mA either way, every corner, in CI.
+   * - D15
+     - high
+     - With the package's inductance, bridge gates reached 7.6 V and die PGND 1.5 V from VSS.
+     - 1 nF per leg, PVDD to PGND, half damped; 0.25 nF, PVCM to each rail.
+     - ``bridge_package`` and ``tone_400mw`` in CI; PVDD 5.0 V misses (pending).
    * - P1
      - high
      - A VDD-absent detector tripping near 1 V left a band of VDD where neither input could flip

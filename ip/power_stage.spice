@@ -29,4 +29,17 @@ Rout_metal out_die OUT 0.015
 Rpvdd_metal pvdd_die PVDD 0.01
 Rpgnd_metal pgnd_die PGND 0.01
 
+* decouple the die's rails beside the leg
+* The gate drivers draw their edge charge and the legs their commuting load current from here,
+* not through the package, whose PVDD and PGND pins put 2 nH in the loop and PVCM's pin 2 nH more.
+* Each leg carries half of the decoupling. The metal-3 and metal-4 MIM capacitors of each pair are
+* stacked on one footprint (0.25 mm2 for PVDD, 0.12 mm2 for PVCM, per leg).
+XCrail pvdd_die pgnd_die sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=275 ; 0.5 nF, 1 nF with the other leg
+XCdamp pvdd_die damp sky130_fd_pr__cap_mim_m3_2 w=30 l=30 m=275 ; 0.5 nF more, through
+XRdamp damp pgnd_die sky130_fd_pr__res_generic_po w=24 l=1 ; 2 ohm, 1 ohm with the other leg: near the pins' sqrt(L/C), which damps their ringing
+XCmid_low PVCM mid_low sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=138 ; 0.25 nF, the charge of the A and B gates returns through PVCM
+XRmid_low mid_low pgnd_die sky130_fd_pr__res_generic_po w=24 l=1 ; 2 ohm, near sqrt(L/C) of the PVCM pin against these capacitors
+XCmid_high PVCM mid_high sky130_fd_pr__cap_mim_m3_2 w=30 l=30 m=138 ; 0.25 nF, PVCM held to both rails
+XRmid_high mid_high pvdd_die sky130_fd_pr__res_generic_po w=24 l=1 ; 2 ohm
+
 .ends power_stage

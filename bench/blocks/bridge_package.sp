@@ -12,6 +12,8 @@
 * periods, and State 2 and State 3 for three more while the current still flows the same way. Each
 * leg so drives high, mid and low with the current out of it (leg P) or into it (leg N), the bridge
 * returns current to PVDD in State 2, and every edge switches under load.
+* A copy with a 0.25 ns maximum step read the same figures within 1 mV (tt, PVDD 5.0 V, on
+* 2026-12-21), so the bench keeps 1 ns.
 
 * board supplies
 Vpvdd pvdd_source 0 {pvdd}

@@ -84,12 +84,20 @@ with their reasons in `signoff/pending`.
 | Carrier centre at CLK duty 45 and 55 % | within 20 mV | -0.27, 0.36 mV | -1.19, 1.45 mV | -0.58, 0.75 mV | -0.11, 0.19 mV | met |
 | Summing nodes with the bridge held clipped (integ1, integ2) | 0.85 to 1.35 V | 1.18 to 1.24, 0.91 to 0.97 V | 1.16 to 1.24, 0.92 to 0.95 V | 1.10 to 1.33, 0.88 to 0.93 V | 1.17 to 1.25, 0.92 to 1.02 V | met |
 | PVCM while sourcing 20 mA, PVDD 3.0 and 5.5 V | within 20 mV | -22.6, -14.7 mV | -28.4, -19.0 mV | -18.5, -11.2 mV | -18.9, -11.8 mV | missed at PVDD 3.0, tt and ss_hot |
+| Largest gate-to-source or gate-to-body voltage of any g5v0d10v5 device, bridge in its package, PVDD 3.0 and 5.0 V; at 5.5 V reported (`signoff sim`, see below) | at most 5.5 V | 3.68, 5.66; 6.18 V | 3.63, 5.73; 6.28 V | 3.74, 5.76; 6.26 V | 3.70, 5.73; 6.23 V | missed at PVDD 5.0 V |
+| The same in the whole driver at 0.4 W, PVDD 5.0 V (`signoff sim` at tt) | at most 5.5 V | 8.40 V | | | | missed |
+| Die PVDD to PGND over PVDD, PVDD 3.0, 5.0 and 5.5 V (`signoff sim`) | 0.9 to 1.1 | 0.92 to 1.08 | 0.94 to 1.07 | 0.94 to 1.06 | 0.92 to 1.07 | met |
+| Die PVDD to PGND at PVDD 5.5 V (`signoff sim`) | at most 6.0 V | 5.92 V | 5.89 V | 5.81 V | 5.89 V | met |
+| Die PGND from die VSS, PVDD 3.0, 5.0 and 5.5 V (`signoff sim`) | at most 0.2 V | 0.14, 0.26, 0.30 V | 0.14, 0.23, 0.27 V | 0.09, 0.21, 0.24 V | 0.13, 0.25, 0.28 V | missed at PVDD 5.0 and 5.5 V |
+| Shifter and gate driver edges without an input edge, bridge in its package (`signoff sim`) | 0 | 0 | 0 | 0 | 0 | met |
 | Output power at 1 % THD+N, THD+N at 0.1 W, model agreement | | | | | | not built |
-| Area of the drawn first integrator | reported | 114,149 um2 | | | | reported |
+| Area of the drawn first integrator; the die's decoupling in the two legs (stacked MIM, from the netlist, not drawn) | reported | 114,149 um2; 0.74 mm2 | | | | reported |
 
 The PVCM buffer's margin and the start-up rows come from `signoff sim` runs of `pvcm_loop` and
-`startup` at the four corners on 2026-12-21, after the lag network went into the buffer; the other
-rows come from the CI run of b1fe2c6, whose whole-driver benches had the buffer without it.
+`startup` at the four corners on 2026-12-21, after the lag network went into the buffer. The
+package rows come from `signoff sim` runs of `bridge_package` at the four corners and of
+`tone_400mw` at tt on 2026-12-21, with the die's decoupling in `power_stage`. The other rows come from the CI run of b1fe2c6, whose
+whole-driver benches had neither the lag network nor the package's inductance and decoupling.
 `pvcm_loop` opens the buffer's loop at its sensing input with no load and with 20 mA sourced and
 sunk, and gives the worst of the three; the margin is least sourcing at ss_cold, PVDD 5.5 V.
 
@@ -146,6 +154,7 @@ the reason for each.
 | `make core` | `make layout`, `signoff/core.toml`, then the whole-driver benches and `tc_search` at tt on the extracted integrator |
 | `make converge` | each whole-driver bench at tt with a four times smaller maximum step |
 | `make crossed` | each block's shortest bench at the crossed corners, outside CI |
+| `make stress` | writes `bench/stress/`, the lines with which `bridge_package` and `tone_400mw` read the gate voltage of every g5v0d10v5 device |
 | `make flow` | the stock OpenROAD flow of the search logic |
 | `make thd`, `make datasheet` | not built yet (see `signoff/pending`) |
 
@@ -156,7 +165,7 @@ the reason for each.
 | `ip/` | one SPICE subcircuit per block, and the analog top `ketlev` |
 | `rtl/` | the time-constant search, `tc_search.sv` |
 | `layout/` | the Magic script that draws `integ1`, its DRC, extraction and LVS scripts, and `core.sh` |
-| `bench/` | the whole-driver benches, their fixture (`fixture.spice`, `harness.spice`), block benches in `bench/blocks/`, the cosimulation wrapper, the logic testbench, the convergence script and the crossed-corner configuration |
+| `bench/` | the whole-driver benches, their fixture (`fixture.spice`, `harness.spice`) and package (`package.spice`), block benches in `bench/blocks/`, the gate-voltage lines in `bench/stress/` (written by `tools/gate_stress.py`, `make stress`), the cosimulation wrapper, the logic testbench, the convergence script and the crossed-corner configuration |
 | `tools/` | NumPy measurements that the benches run after each simulation |
 | `tests/` | pytest cases for `tools/`, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `flow/` | the OpenROAD flow configuration and script of the search logic |
@@ -177,7 +186,7 @@ the reason for each.
 | `mod_logic` | `ip/mod_logic.spice` | state decode and minimum-width filters (majority of the state, its delayed copy and the output), in kit cells |
 | `level_shifter` | `ip/level_shifter.spice` | 1.8 V to PVDD latch set and reset from PGND, with a VDD-absent detector |
 | `gate_driver` | `ip/gate_driver.spice` | break-before-make drive of one leg |
-| `power_stage` | `ip/power_stage.spice` | P, N and the common-mode pair A and B of one leg, with metal estimates |
+| `power_stage` | `ip/power_stage.spice` | P, N and the common-mode pair A and B of one leg, with metal estimates and half of the die's decoupling: 1 nF from PVDD to PGND (half of it damped by 2 ohm) and 0.25 nF from PVCM to each rail, in stacked MIM |
 | `pvcm_buffer` | `ip/pvcm_buffer.spice` | PVDD/2 divider and class-AB buffer for PVCM, with a lag network on each output gate that holds its margin from no load to 20 mA |
 | `tc_replica` | `ip/tc_replica.spice` | replica RC, its charge and reset switches and threshold |
 | `tc_comparator` | `ip/tc_comparator.spice` | auto-zeroed preamplifier and clocked latch |
@@ -208,16 +217,25 @@ No whole-driver bench solves an operating point of the whole driver. Each transi
 (the bridge supply came up first), the bridge gates are preset to State 3, and VDD and VDDA ramp
 from zero in 0.2 us while RST_N is low. The clock is held at mid-rail during the ramp and starts a
 quarter period early, so the carrier starts centred. The level shifters' VDD-absent detectors hold
-both legs at mid until VDD is up. Supplies, outputs and PVCM reach the die through an estimated
-80 mohm of bond wire each.
+both legs at mid until VDD is up.
+
+Every pin reaches the die through the package of the plan (`bench/package.spice`, estimates for
+1.5 mm bonds of 25 um gold and the lead frame): PVDD and PGND 1.0 nH and 37 mohm each (three bonds),
+OUTP and OUTN 1.25 nH and 50 mohm (two bonds), and PVCM, VDDA, VDD, VSS, VREF and CLK 2.0 nH and
+90 mohm (one bond). The whole-driver benches leave out the 2.0 nH of VDDA, VDD, VSS, VREF and CLK,
+which `bridge_package` keeps on VDD and VSS (see `signoff/pending`). The board decouples PVDD with
+10 uF and PVCM with 1 uF, and VDDA and VDD with 100 nF each. The die's own decoupling is in
+`power_stage`.
 
 The search logic is cosimulated through XSPICE, and ngspice then lowers its truncation tolerance
 `trtol` from 7 to 1 for the whole circuit. The whole-driver harness sets `xtrtol=7` to keep the
 default, and caps the step at 5 ns instead (see CPU time below). With `xtrtol=7` and a 20 ns step
 the search chose a wrong code at ss_cold, and with a 5 ns step it found the same codes as with
 `trtol=1` at every corner. `tc_search`, which has no bridge, keeps `trtol=1` and a 20 ns step.
-Every bench solves with KLU, which took the same time points as ngspice's default solver in a
-17 us run of `tone_400mw` at tt and agreed with it within 9 uV. The sign-off raises `abstol` to
+Every bench but `bridge_package` solves with KLU, which took the same time points as ngspice's
+default solver in a 17 us run of `tone_400mw` at tt and agreed with it within 9 uV. With KLU,
+`bridge_package` stopped at its first step (78 fs, timestep too small) after its operating point,
+so it solves with Sparse. The sign-off raises `abstol` to
 1 nA and `chgtol` to 0.1 fC, which cuts the block benches' CPU time, and the whole-driver harness
 puts ngspice's defaults back. With the floors, the comparators' internal nodes, whose charges are
 far below 0.1 fC, no longer limited the step. At a carrier zero crossing one comparator could then

@@ -526,3 +526,45 @@ b1fe2c6 to 53.3 to 90.7 us in `signoff sim` of `startup` (row: at most 500 us), 
 step at tt, PVDD 3.0 V moved PVCM by at most 30.5 mV instead of 21.2 mV (a transient run of the
 buffer alone). Sinking 20 mA, the closed-loop impedance at PVCM peaks at most 1.2 times above the
 bare capacitor's, against 4.4 times before (an AC run of the buffer alone at tt and at ss, 125 C).
+
+## Bridge gates above their rating in the package
+
+The fixture had 80 mohm of bond wire on five pins, no inductance, and the die had no decoupling.
+With the plan's package on every pin (`bench/package.spice`), `bridge_package` read gates at up to
+7.07 V at tt, PVDD 5.0 V (7.19 V at ss_cold, 7.56 V at ff_cold, and the ss_hot run stopped with the
+timestep too small on die PVDD), against the g5v0d10v5 rating of 5.5 V. Die PVDD to PGND swung
+from 0.48 to 1.41 times PVDD, die PGND moved up to 1.50 V from VSS, and the shifters and drivers
+made up to 34 edges with no input edge (`signoff sim` at every corner and PVDD 3.0, 5.0 and 5.5 V,
+commit fea707c). The gate drivers drew their edge charge, and the legs their commuting load current,
+through the 2 nH of the PVDD and PGND pins, and the A and B gates returned theirs through the 2 nH
+PVCM pin, whose die node swung from -0.6 to 5.8 V.
+
+Kept: each leg carries 1 nF from die PVDD to PGND, half of it through 2 ohm so that the pins'
+ring is damped, and 0.25 nF from PVCM to each rail through 2 ohm, as metal-3 and metal-4 MIM
+stacked in pairs (0.37 mm2 a leg). Every row met at PVDD 3.0 V. At every PVDD die PVDD to PGND
+stayed between 0.91 and 1.08 times PVDD and no edge came without its input. At PVDD 5.0 V the
+gates read 5.66 to 5.76 V, and die PGND moved 0.21 to 0.26 V from VSS (0.24 to 0.30 V at 5.5 V)
+against the plan's 0.2 V (`signoff sim` at every corner, before the CI run). Without the 2 ohm on
+the PVCM capacitors the gates read the same within 0.02 V and die PGND moved up to 0.04 V more, and
+a 24 us copy of `tone_400mw` took 1.2 times the CPU time.
+
+Tried and not kept (copies of the bench at tt, PVDD 5.0 V, and at ss_cold for the last):
+- 1 nF or 2 nF from PVDD to PGND alone: 5.94 and 5.82 V, PGND 0.74 and 0.65 V from VSS, 10 and 8
+  false edges, with PVCM's die node still swinging over 5 V.
+- The A and B gate falling edge four times slower (about 5 ns, the plan's first lever): 5.75 V and
+  PGND 0.36 V from VSS. A and B then took OUT from a body diode later and pulled more current
+  through PVCM. A rising edge four times slower let OUT lift GC 1.2 V above PVDD (6.07 V) and made
+  6 false edges.
+- P and N turned on at a half to a sixth of their drive, alone and with the shorter enable delay
+  below: 5.57 to 5.73 V. The fastest OUT edges (9 to 13 V/ns) are those that A and B and the load
+  current make, not P and N.
+- The enable delay of A and B cut from about 2 ns to 0.3 ns: 5.64 V at tt and 5.66 V at ss_cold.
+  With a 20 kohm filter added on the gates that sense GC, the filtered node took kicks from the
+  sensing devices and read 5.82 to 5.99 V at every corner.
+
+What remains at PVDD 5.0 V belongs to the bridge itself, and a copy of the bench with the package's
+inductance removed still read 5.96 V at tt. In N's dead time with load current out of OUT, OUT
+sits a body diode (0.6 to 0.7 V) below PGND while GC is at PVDD, so A's gate-to-well is PVDD plus
+the diode; and OUT's edges lift GC up to 1 V above PVDD through A's gate, which is accumulated
+against its well on OUT, so the NMOS of the gate driver that sense GC see it against PGND. The row
+stays on the pending list.
