@@ -5,7 +5,7 @@ CONFIG := signoff/ketlev.toml
 JOBS ?= $(shell nproc)
 PYTHON ?= python3
 
-WHOLE_DRIVER := dc_load dc_rest tone_50mw tone_400mw supply_loss overload
+WHOLE_DRIVER := dc_load dc_rest tone_50mw tone_400mw driver_gate supply_loss overload
 BENCHES := $(WHOLE_DRIVER) dc_idle tc_search startup carrier_wave carrier_duty shifter_chain mod_logic_filter integ2_step \
 	ota_loop pvcm_dc pvcm_loop logic flow
 CROSSED := ss_cold_fastrc,ff_hot_low,tt_rc_high,tt_rc_low

@@ -9,7 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "converge"
-BENCHES = ("dc_load", "dc_rest", "tone_50mw", "tone_400mw", "supply_loss", "overload")
+BENCHES = ("dc_load", "dc_rest", "tone_50mw", "tone_400mw", "driver_gate", "supply_loss", "overload")
 STEP = re.compile(r"^\.param max_step = (\d+(?:\.\d+)?)n$", re.M)
 
 

@@ -5,7 +5,7 @@ The plan of ketlev was reviewed before any circuit was designed. The reviewers h
 plan and worked from the requirements and the plan alone, by reading and arithmetic. Each finding
 below was checked against the kit's model files and fixed in the plan before design started, and
 no requirement was eased. A second reading of the plan later added the cases C1 and C2. The review
-of the first cut (D1 to D15) and the review of the plan changed after it (P1 to P5) follow in a
+of the first cut (D1 to D16) and the review of the plan changed after it (P1 to P5) follow in a
 second table.
 
 The column "Covered" says whether the named bench or test runs in CI today.
@@ -254,6 +254,11 @@ whether it runs in CI.
      - With the package's inductance, bridge gates reached 7.6 V and die PGND 1.5 V from VSS.
      - 1 nF per leg, PVDD to PGND, half damped; 0.25 nF, PVCM to each rail.
      - ``bridge_package`` and ``tone_400mw`` in CI; PVDD 5.0 V misses (pending).
+   * - D16
+     - medium
+     - On the 5 ns step the gate drivers' stack nodes read up to 9.1 V, the solver's error.
+     - The whole driver's gate row reads a 1 ns step.
+     - ``driver_gate`` at tt in CI; ``driver_gate_5ns`` beside it; both miss (pending).
    * - P1
      - high
      - A VDD-absent detector tripping near 1 V left a band of VDD where neither input could flip

@@ -39,6 +39,18 @@ def test_every_device_is_read(deck, tmp_path):
     assert text.count("let gate_pair =") == text.count("set gate_worst =") - 1
 
 
+def test_driver_gate_reads_tone_400mw_lines(tmp_path):
+    """driver_gate includes tone_400mw's lines; generated from its own deck they differ only in the header."""
+    result, save, check = generate("bench/driver_gate.sp", tmp_path)
+    assert result.returncode == 0, result.stderr
+    for mine, theirs in ((save, "tone_400mw_save.inc"), (check, "tone_400mw_check.inc")):
+        committed = (ROOT / "bench" / "stress" / theirs).read_text().splitlines()[1:]
+        assert mine.read_text().splitlines()[1:] == committed
+    deck = (ROOT / "bench" / "driver_gate.sp").read_text()
+    assert ".include stress/tone_400mw_save.inc" in deck
+    assert ".include stress/tone_400mw_check.inc" in deck
+
+
 def test_unknown_cell_fails(tmp_path):
     """A cell that is neither defined nor the kit's is an error, not a silent skip."""
     deck = tmp_path / "deck.sp"

@@ -85,7 +85,8 @@ with their reasons in `signoff/pending`.
 | Summing nodes with the bridge held clipped (integ1, integ2) | 0.85 to 1.35 V | 1.18 to 1.24, 0.91 to 0.97 V | 1.16 to 1.24, 0.92 to 0.95 V | 1.10 to 1.33, 0.88 to 0.93 V | 1.17 to 1.25, 0.92 to 1.02 V | met |
 | PVCM while sourcing 20 mA, PVDD 3.0 and 5.5 V | within 20 mV | -22.6, -14.7 mV | -28.4, -19.0 mV | -18.5, -11.2 mV | -18.9, -11.8 mV | missed at PVDD 3.0, tt and ss_hot |
 | Largest gate-to-source or gate-to-body voltage of any g5v0d10v5 device, bridge in its package, PVDD 3.0 and 5.0 V; at 5.5 V reported (`signoff sim`, see below) | at most 5.5 V | 3.68, 5.66; 6.18 V | 3.63, 5.73; 6.28 V | 3.74, 5.76; 6.26 V | 3.70, 5.73; 6.23 V | missed at PVDD 5.0 V |
-| The same in the whole driver at 0.4 W, PVDD 5.0 V (`signoff sim` at tt) | at most 5.5 V | 8.40 V | | | | missed |
+| The same in the whole driver at 0.4 W, PVDD 5.0 V, on a 1 ns step (`driver_gate`, `signoff sim` at tt; XNpn1 of the P leg's gate driver, GC to PGND) | at most 5.5 V | 5.68 V | | | | missed; the other corners not run |
+| The same on `tone_400mw`'s 5 ns step, which does not resolve the gate drivers' stack nodes (CI run of bfa25c1) | at most 5.5 V | 8.40 V | 7.87 V | 8.51 V | 9.09 V | missed |
 | Die PVDD to PGND over PVDD, PVDD 3.0, 5.0 and 5.5 V (`signoff sim`) | 0.9 to 1.1 | 0.92 to 1.08 | 0.94 to 1.07 | 0.94 to 1.06 | 0.92 to 1.07 | met |
 | Die PVDD to PGND at PVDD 5.5 V (`signoff sim`) | at most 6.0 V | 5.92 V | 5.89 V | 5.81 V | 5.89 V | met |
 | Die PGND from die VSS, PVDD 3.0, 5.0 and 5.5 V (`signoff sim`) | at most 0.2 V | 0.14, 0.26, 0.30 V | 0.14, 0.23, 0.27 V | 0.09, 0.21, 0.24 V | 0.13, 0.25, 0.28 V | missed at PVDD 5.0 and 5.5 V |
@@ -95,11 +96,21 @@ with their reasons in `signoff/pending`.
 
 The PVCM buffer's margin and the start-up rows come from `signoff sim` runs of `pvcm_loop` and
 `startup` at the four corners on 2026-12-21, after the lag network went into the buffer. The
-package rows come from `signoff sim` runs of `bridge_package` at the four corners and of
-`tone_400mw` at tt on 2026-12-21, with the die's decoupling in `power_stage`. The other rows come from the CI run of b1fe2c6, whose
+package rows come from `signoff sim` runs of `bridge_package` at the four corners on 2026-12-21
+and of `driver_gate` at tt on 2026-12-22, with the die's decoupling in `power_stage`, and the 5 ns
+gate row from the CI run of bfa25c1. The other rows come from the CI run of b1fe2c6, whose
 whole-driver benches had neither the lag network nor the package's inductance and decoupling.
 `pvcm_loop` opens the buffer's loop at its sensing input with no load and with 20 mA sourced and
 sunk, and gives the worst of the three; the margin is least sourcing at ss_cold, PVDD 5.5 V.
+
+The NAND stacks of the gate drivers have inner nodes that only junctions and overlap capacitance
+hold, and they need a 1 ns step. On the 5 ns step of `tone_400mw` a charge error below the
+solver's tolerance moves them by volts, and that bench's gate reading (8.40 V at tt, between the
+gate and the source of XNcn2 inside a stack) is the solver's. `driver_gate` runs the same tone on
+a 1 ns step up to 44 us, past its first negative peak, and its worst pair is XNpn1 of the P leg's
+driver, whose gate is GC and whose body is PGND: OUT's edges lift GC up to 1 V above die PVDD, the
+mechanism of the bridge bench's gate row. The whole 69 us tone at tt read 5.68 V on a 1 ns step
+and 5.69 V on a 0.5 ns step (`doc/failures.md`). The 1 ns run is at tt only.
 
 The small-step overshoot is the output averaged over one carrier period. At ss_cold and PVDD
 5.5 V it follows a wander of the per-period output after the step that the 5 ns step does not
@@ -146,7 +157,7 @@ the reason for each.
 
 | Target | What it runs |
 |---|---|
-| `make typ` | `dc_load`, `dc_rest`, `tone_50mw`, `tone_400mw`, `supply_loss` and `overload` at tt |
+| `make typ` | `dc_load`, `dc_rest`, `tone_50mw`, `tone_400mw`, `driver_gate`, `supply_loss` and `overload` at tt |
 | `make corners` | every bench at every corner that its rows name |
 | `make mc` | the 30 mismatch samples of `tc_search` and the three of `dc_idle` |
 | `make test` | the pytest cases, the drawn integrator, then the whole sign-off |
@@ -154,7 +165,7 @@ the reason for each.
 | `make core` | `make layout`, `signoff/core.toml`, then the whole-driver benches and `tc_search` at tt on the extracted integrator |
 | `make converge` | each whole-driver bench at tt with a four times smaller maximum step |
 | `make crossed` | each block's shortest bench at the crossed corners, outside CI |
-| `make stress` | writes `bench/stress/`, the lines with which `bridge_package` and `tone_400mw` read the gate voltage of every g5v0d10v5 device |
+| `make stress` | writes `bench/stress/`, the lines with which `bridge_package`, `tone_400mw` and `driver_gate` (with `tone_400mw`'s lines) read the gate voltage of every g5v0d10v5 device |
 | `make flow` | the stock OpenROAD flow of the search logic |
 | `make thd`, `make datasheet` | not built yet (see `signoff/pending`) |
 
@@ -248,7 +259,8 @@ ngspice takes its first step from it. With a 1.25 ns print step, four of the fiv
 at 13 ps with "Timestep too small" in a gate driver, with either solver.
 
 Every whole-driver bench caps its step at 5 ns (`.param max_step` in each deck) except `dc_rest`,
-which counts the idle bridge edges on a 1.25 ns step, and `make converge` reruns each of them at tt
+which counts the idle bridge edges on a 1.25 ns step, and `driver_gate`, which reads the gate
+voltages on a 1 ns step, and `make converge` reruns each of them at tt
 with a four times smaller step. The runs below are of 2026-12-20 outside CI, on commit 8207d10,
 before the output clamps of `integ2`, the resized bank units, the channel drawn in pairs and
 ngspice's default tolerances in the harness, and before `dc_rest` existed. They have not been run

@@ -568,3 +568,22 @@ sits a body diode (0.6 to 0.7 V) below PGND while GC is at PVDD, so A's gate-to-
 the diode; and OUT's edges lift GC up to 1 V above PVDD through A's gate, which is accumulated
 against its well on OUT, so the NMOS of the gate driver that sense GC see it against PGND. The row
 stays on the pending list.
+
+## Gate voltages of the whole driver read on the 5 ns step
+
+`tone_400mw` read the largest gate voltage of the g5v0d10v5 devices at 7.87 to 9.09 V (.ci/run of
+commit bfa25c1, 8.40 V at tt), each time between the gate and the source of XNcn2, inside the NAND
+stack that enables A and B in a gate driver. A 69 us copy at tt that wrote the driver's nodes out
+showed the stack's inner nodes c_enable_b_1 and c_enable_b_2 at 7.3 and 8.4 V, 3.4 V above PVDD,
+and was first read as GP's edges pumping the floating nodes up. It was not the circuit. The stack's inner nodes are held only by junctions and overlap capacitance, and on
+the 5 ns step a charge error below the solver's tolerance moves them by volts.
+
+Kept: `driver_gate`, the same tone on a 1 ns step up to 44 us, judges the row, and the 5 ns
+reading of `tone_400mw` stays as `driver_gate_5ns` beside it. Runs of the 69 us tone at tt, each
+alone on a core: 5.68 V on a 1 ns step (`signoff sim`, 29.8 CPU minutes), 5.69 V with reltol
+0.8e-3, and 5.69 V on a 0.5 ns step (49.5 CPU minutes). In each the worst pair is XNpn1 of a
+driver, whose gate is GC and whose body is PGND; GC rose up to 0.98 V above die PVDD, and the
+largest readings came at the tone's two peaks, 38.0 and 62.5 us on the 1 ns step, once in each
+leg. `driver_gate` read 5.68 V at tt (`signoff sim`, 17.9 CPU minutes). That is the mechanism of
+`package_gate` (the section above), and it stays on the pending list with it. The 1 ns run is at tt only; the
+other corners are read on the 5 ns step alone.
