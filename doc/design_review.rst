@@ -5,7 +5,7 @@ The plan of ketlev was reviewed before any circuit was designed. The reviewers h
 plan and worked from the requirements and the plan alone, by reading and arithmetic. Each finding
 below was checked against the kit's model files and fixed in the plan before design started, and
 no requirement was eased. A second reading of the plan later added the cases C1 and C2. The review
-of the first cut (D1 to D16) and the review of the plan changed after it (P1 to P5) follow in a
+of the first cut (D1 to D17) and the review of the plan changed after it (P1 to P5) follow in a
 second table.
 
 The column "Covered" says whether the named bench or test runs in CI today.
@@ -259,6 +259,11 @@ whether it runs in CI.
      - On the 5 ns step the gate drivers' stack nodes read up to 9.1 V, the solver's error.
      - The whole driver's gate row reads a 1 ns step.
      - ``driver_gate`` at tt in CI; ``driver_gate_5ns`` beside it; both miss (pending).
+   * - D17
+     - low
+     - The README claimed an idle channel rests shorted and the trim holds, unqualified.
+     - It states offset bursts, the held code's cold-to-hot miss, and CLK running under RST_N.
+     - ``dc_idle`` in CI; ``tau_drift`` pending.
    * - P1
      - high
      - A VDD-absent detector tripping near 1 V left a band of VDD where neither input could flip

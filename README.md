@@ -7,7 +7,8 @@ cluster or body-controller chip. It works from PVDD 3.0 to 5.5 V, with 1.8 V sup
 
 A two-level bridge slams both outputs from rail to rail. ketlev adds four common-mode switches
 that short both outputs to a regulated mid-rail PVCM, so the output common mode stays at PVDD/2
-in every state, the differential step halves, and an idle channel rests shorted.
+in every state and the differential step halves. An idle channel of a matched part rests shorted;
+a part with offset passes short bursts of pulses at zero input (see Results).
 
 ```
  INP,INN --Rin--+                            +-- err - tri -> comparator -> C1  --+
@@ -36,7 +37,7 @@ integrators, the carrier and the replica to the clock period.
 | VDD, VSS | supply | 1.62 to 1.98 V | logic and level-shifter inputs; VSS is also the analog ground |
 | VREF | input | 1.2 V | reference, 1 kohm source impedance |
 | CLK | input | VDD | 1 MHz clock, duty 45 to 55 % |
-| RST_N | input | VDD | held low until the supplies and PVCM have settled; its release starts the search |
+| RST_N | input | VDD | held low until the supplies and PVCM have settled, with CLK running: the carrier centres itself from a running clock, and from a stopped one takes longer than the search, so a clock started at the release leaves HOLD onto an off-centre carrier and the output shows a transient. Its release starts the search; the code is then held until RST_N falls again |
 | DONE, TRIM[3:0] | output | VDD | search finished, and the code found |
 
 The analog top `ketlev` (`ip/ketlev.spice`) and the search logic `tc_search` meet at HOLD,
@@ -52,12 +53,12 @@ with their reasons in `signoff/pending`.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| Quiescent current, zero input | at most 3 mA | 1.19 mA |  |  |  | met |
+| Quiescent current, zero input, matched driver | at most 3 mA | 1.19 mA |  |  |  | met |
 | Efficiency at 0.4 W, PVDD 5.0 V | at least 75 % | 85.5 % | 83.4 % | 87.1 % | 87.7 % | met |
 | Load power of the efficiency run | 0.35 to 0.45 W | 0.397 W | 0.396 W | 0.396 W | 0.396 W | met |
 | Gain at 20 kHz and 50 mW, PVDD 3.0 and 5.5 V | 11.5 to 12.5 dB | 12.12, 12.08 dB | 12.12, 12.08 dB | 12.11, 12.08 dB | 12.12, 12.09 dB | met |
 | Output common mode per switching period at 0.4 W | within 100 mV | 11.3 mV | 9.3 mV | 17.3 mV | 16.8 mV | met |
-| Time constant after the search (extracted `integ1`) | at most 8 % | 1.96 % | 4.21 % | 1.15 % | 1.11 % | met |
+| Time constant after the search (extracted `integ1`), searched and measured at the same corner; the code is held after the search, and a part searched at -40 C and used at 125 C is outside 8 % (no bench yet, see Search timing) | at most 8 % | 1.96 % | 4.21 % | 1.15 % | 1.11 % | met at one temperature |
 | Time constant, 30 mismatch samples | at most 8 % | 1.38 to 2.48 % | | | | met |
 | Load power at 20 kHz, 0.4 W input (main_typ, main) | 0.35 to 0.45 W | 0.389 W | 0.388 W | 0.388 W | 0.388 W | met |
 | Small-step overshoot, PVDD 3.0 and 5.5 V | at most 25 % | 8.1, 5.7 % | 6.8, 12.3 % | 8.6, 21.1 % | 4.0, 14.1 % | met |
@@ -72,7 +73,7 @@ with their reasons in `signoff/pending`.
 | Differential output, VDD late, VDDA lost, VDD sagged with a leg high | at most 50 mV | 0.0, 2.7, 21.1 mV | 0.0, 3.4, 13.4 mV | 0.0, 4.2, 3.6 mV | 0.0, 2.3, 34.5 mV | met |
 | Output before the supply faults, 0.3 V in; output with a leg held | 900 to 1500 mV; at least 2700 mV | 1197, 4537 mV | 1206, 4439 mV | 1205, 4592 mV | 1192, 4606 mV | met |
 | Bridge edges in 10 us at zero input, matched driver (`dc_rest`, 1.25 ns step) | 0 | 0 | 0 | 0 | 0 | met |
-| Quiescent current, three mismatch samples | at most 3 mA | 1.95, 1.51, 1.69 mA | | | | met |
+| Quiescent current, three mismatch samples, whose bridges pass bursts of pulses at zero input (see below) | at most 3 mA | 1.95, 1.51, 1.69 mA | | | | met |
 | Output offset before any trim, matched driver; three mismatch samples | reported | 0.0 mV; -9.1, 8.6, 3.6 mV | 0.0 mV | 0.0 mV | 1.9 mV | reported |
 | Recovery after a 6 dB overdrive | at most 5 us | not settled | 9.8 us | not settled | 4.3 us | missed |
 | Summing nodes in the overdrive | 0.85 to 1.35 V | no value | 0.92 to 1.24 V | no value | 0.93 to 1.24 V | no value at tt and ss_cold |
@@ -93,6 +94,15 @@ with their reasons in `signoff/pending`.
 | Shifter and gate driver edges without an input edge, bridge in its package (`signoff sim`) | 0 | 0 | 0 | 0 | 0 | met |
 | Output power at 1 % THD+N, THD+N at 0.1 W, model agreement | | | | | | not built |
 | Area of the drawn first integrator; the die's decoupling in the two legs (stacked MIM, from the netlist, not drawn) | reported | 114,149 um2; 0.74 mm2 | | | | reported |
+
+At zero input a matched driver rests in State 3 with no bridge edge (`dc_rest`). A part with
+offset must hold a DC output equal to its output offset, which needs pulses shorter than the
+minimum-width filters pass, so its bridge passes bursts of pulses every few carrier periods, and
+each burst adds switching current. In the `.ci/run` of commit 7fa863b the three mismatch samples
+of `dc_idle`, with output offsets of -10.0, 10.4 and 8.2 mV, made 12, 12 and 30 bridge edges in
+10 us and drew 1.61, 1.58 and 2.15 mA, against no edge and 1.25 mA in the matched `dc_rest`.
+`dc_idle` counts on the 5 ns step, which is not shown converged for the edge count; a sample with
+more offset or more bursts than these three may exceed 3 mA, and no more samples have been run.
 
 The PVCM buffer's margin and the start-up rows come from `signoff sim` runs of `pvcm_loop` and
 `startup` at the four corners on 2026-12-21, after the lag network went into the buffer. The
@@ -219,7 +229,16 @@ are reset. RST_N is synchronised in two clock periods. The search then takes eig
 reset and one charge period for each bit, and each decision is taken at the falling clock edge
 after the strobe, while the replica is still shorted. DONE rises one period after the last charge
 ends, and HOLD falls one period after DONE. With RST_N released at 1 us and the clock rising at
-0.5 us plus whole microseconds, HOLD falls at 13.5 us.
+0.5 us plus whole microseconds, HOLD falls at 13.5 us. The clock must run while RST_N is low, so
+that the carrier has centred itself before HOLD falls.
+
+The code is searched once, at the release of RST_N, and then held. The banks' resistors
+(res_high_po) rise with temperature and the MIM capacitors do not, so the time constants move with
+the temperature after the search. The time-constant rows are met with the search and the
+measurement at the same corner; a part searched at -40 C and used at 125 C has its time constants
+outside the 8 % band, and no bench of the project runs that case yet (`tau_drift` in
+`signoff/pending`). Taking RST_N low and releasing it again searches again, with the bridge held
+in State 3 for the 12.5 us of the search.
 
 ## How the whole-driver benches start
 
