@@ -49,3 +49,10 @@ xdut INP INN OUTP_DIE OUTN_DIE PVCM_DIE PVDD_DIE PGND_DIE VDDA_DIE VDD_DIE VSS_D
 .ic v(PVCM)={pvdd/2} v(PVCM_DIE)={pvdd/2} v(PVDD_DIE)={pvdd}
 .ic v(xdut.GATE_P_P)={pvdd} v(xdut.GATE_N_P)=0 v(xdut.GATE_C_P)=0
 .ic v(xdut.GATE_P_N)={pvdd} v(xdut.GATE_N_N)=0 v(xdut.GATE_C_N)=0
+* and the outputs, the wells of the common-mode pairs and the legs' decoupling at rest in State 3
+.ic v(OUTP)={pvdd/2} v(OUTN)={pvdd/2} v(speaker_mid)={pvdd/2} v(OUTP_DIE)={pvdd/2} v(OUTN_DIE)={pvdd/2}
+.ic v(xpkg_outp.bond)={pvdd/2} v(xpkg_outn.bond)={pvdd/2}
+.ic v(xdut.xleg_p.out_die)={pvdd/2} v(xdut.xleg_n.out_die)={pvdd/2}
+.ic v(xdut.xleg_p.MID)={pvdd/2} v(xdut.xleg_n.MID)={pvdd/2}
+.ic v(xdut.xleg_p.pvdd_die)={pvdd} v(xdut.xleg_n.pvdd_die)={pvdd}
+.ic v(xdut.xleg_p.mid_high)={pvdd} v(xdut.xleg_n.mid_high)={pvdd}

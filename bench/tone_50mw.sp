@@ -17,10 +17,10 @@ vtone_n tone_n 0 sin(0 {-tone_input} 20k {tone_time})
 .param max_step = 5n
 .tran 5n 77u 0 {max_step} uic
 .control
-save v(outp) v(outn) v(inp) v(inn) v(hold) v(pvdd) i(lspeaker)
+save v(outp) v(outn) v(inp) v(inn) v(hold) v(pvdd) v(vdda) v(vdd) i(vpvdd) i(vvdda) i(vvdd) i(lspeaker)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata tone_50mw.txt v(outp) v(outn) v(inp) v(inn) v(hold) v(pvdd) i(lspeaker)
+wrdata tone_50mw.txt v(outp) v(outn) v(inp) v(inn) v(hold) v(pvdd) v(vdda) v(vdd) i(vpvdd) i(vvdda) i(vvdd) i(lspeaker)
 .endc
 .end

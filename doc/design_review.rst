@@ -5,7 +5,7 @@ The plan of ketlev was reviewed before any circuit was designed. The reviewers h
 plan and worked from the requirements and the plan alone, by reading and arithmetic. Each finding
 below was checked against the kit's model files and fixed in the plan before design started, and
 no requirement was eased. A second reading of the plan later added the cases C1 and C2. The review
-of the first cut (D1 to D17) and the review of the plan changed after it (P1 to P5) follow in a
+of the first cut (D1 to D18) and the review of the plan changed after it (P1 to P5) follow in a
 second table.
 
 The column "Covered" says whether the named bench or test runs in CI today.
@@ -24,8 +24,8 @@ The column "Covered" says whether the named bench or test runs in CI today.
      - With B on and A off in the high state, A's body diode (the emitter of the kit's vertical PNP)
        clamps OUT to PVCM in each dead time, so PVCM must feed (1+beta) times the load current and
        the substrate takes beta times it: 35 to 70 mA at 0.4 W, beyond the 20 mA buffer.
-     - A and B share one gate and are on only in the mid state, so their joined drains float
-       whenever they are off. Dead-time current flows through P's or N's own diode. The kit's
+     - A and B share one gate and are on only in the mid state, so their joined sources and
+       wells float whenever they are off. Dead-time current flows through P's or N's own diode. The kit's
        pnp_05v5 sits at every power PMOS drain that can forward-bias.
      - ``tone_400mw`` (cm_error_mv, with the PNPs in the netlist) and ``dc_load``
        (efficiency_pct), every corner. Runs in CI.
@@ -264,6 +264,11 @@ whether it runs in CI.
      - The README claimed an idle channel rests shorted and the trim holds, unqualified.
      - It states offset bursts, the held code's cold-to-hot miss, and CLK running under RST_N.
      - ``dc_idle`` in CI; ``tau_drift`` pending.
+   * - D18
+     - high
+     - At PVDD 3.0 V, A's drain forward-biased into its well on OUT, starving A's drive.
+     - A and B joined at their sources, both wells on MID.
+     - ``output_cm_50mw``, ``package_cm_junction``, every corner, CI.
    * - P1
      - high
      - A VDD-absent detector tripping near 1 V left a band of VDD where neither input could flip

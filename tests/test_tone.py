@@ -276,3 +276,53 @@ def test_main_reports_a_late_hold_release(write_waveform, capsys):
     path = write_waveform(tone_waveform(hold_fall=24e-6))
     assert tone.main([str(path), "--tone", "27e-6", "77e-6"]) == 1
     assert capsys.readouterr().out.startswith("Error: HOLD falls at")
+
+
+# Check the efficiency over the tone
+
+SUPPLY_CURRENT = {"pvdd": 0.0125, "vdda": 0.8e-3, "vdd": 0.4e-3}
+LOGIC = 1.8
+
+
+def with_supplies(columns, sign=-1.0):
+    """Columns with each supply's voltage and current, the current negative while the source delivers."""
+    time = columns["time"]
+    columns = dict(columns)
+    columns["v(vdda)"] = np.full_like(time, LOGIC)
+    columns["v(vdd)"] = np.full_like(time, LOGIC)
+    for supply, current in SUPPLY_CURRENT.items():
+        # PVDD draws a 2 MHz ripple on top, which averages out over whole carrier periods
+        ripple = 0.004 * np.sin(2 * np.pi * 2e6 * time) if supply == "pvdd" else np.zeros_like(time)
+        columns[f"i(v{supply})"] = sign * (current + ripple)
+    return columns
+
+
+def expected_supply():
+    return PVDD * SUPPLY_CURRENT["pvdd"] + LOGIC * (SUPPLY_CURRENT["vdda"] + SUPPLY_CURRENT["vdd"])
+
+
+def test_main_efficiency_over_the_tone(write_waveform, capsys):
+    columns = with_supplies(tone_waveform(pvdd_swing=0.0))
+    assert tone.main([str(write_waveform(columns)), "--tone", "27e-6", "77e-6", "--efficiency"]) == 0
+    results = parse_results(capsys.readouterr().out)
+    assert list(results) == ["gain_db", "amplitude_v", "load_w", "cm_error_mv", "supply_w", "efficiency_pct"]
+    assert results["supply_w"] == pytest.approx(expected_supply(), rel=1e-4)
+    load = tone.load_power(columns, RESISTANCE, *TONE)
+    assert results["efficiency_pct"] == pytest.approx(100 * load / expected_supply(), rel=1e-4)
+
+
+def test_main_efficiency_needs_the_supply_columns(write_waveform, capsys):
+    assert tone.main([str(write_waveform(tone_waveform())), "--tone", "27e-6", "77e-6", "--efficiency"]) == 1
+    assert capsys.readouterr().out.startswith("Error: ")
+
+
+def test_main_efficiency_with_supplies_that_absorb_power_fails(write_waveform, capsys):
+    columns = with_supplies(tone_waveform(), sign=1.0)
+    assert tone.main([str(write_waveform(columns)), "--tone", "27e-6", "77e-6", "--efficiency"]) == 1
+    assert "deliver no power" in capsys.readouterr().out
+
+
+def test_main_efficiency_needs_a_tone(write_waveform):
+    with pytest.raises(SystemExit) as exit:
+        tone.main([str(write_waveform(with_supplies(tone_waveform()))), "--step", "19e-6", "60e-6", "--efficiency"])
+    assert exit.value.code == 2

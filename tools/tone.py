@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Step overshoot, tone gain, load power and output common mode from a whole-driver waveform."""
+"""Step overshoot, tone gain, load power, output common mode and efficiency from a whole-driver waveform."""
 
 import argparse
 import sys
@@ -7,6 +7,7 @@ import sys
 import numpy as np
 
 import waveforms
+from efficiency import SUPPLIES, supply_power
 
 CARRIER_PERIOD = 1e-6
 
@@ -70,10 +71,15 @@ def main(argv=None):
     parser.add_argument("--tone", nargs=2, type=float, metavar=("START", "STOP"), help="one period of the tone")
     parser.add_argument("--frequency", type=float, default=20e3)
     parser.add_argument("--resistance", type=float, default=16.0)
+    parser.add_argument("--efficiency", action="store_true", help="also the supply power and efficiency over the tone")
     args = parser.parse_args(argv)
     if not args.step and not args.tone:
         parser.error("give --step, --tone or both")
+    if args.efficiency and not args.tone:
+        parser.error("--efficiency needs --tone")
     needed = ["time", "v(outp)", "v(outn)", "v(inp)", "v(inn)", "v(pvdd)", "v(hold)", "i(lspeaker)"]
+    if args.efficiency:
+        needed += [name for supply in SUPPLIES for name in (f"v({supply})", f"i(v{supply})") if name not in needed]
 
     def measure(columns):
         first = min(window[0] for window in (args.step, args.tone) if window)
@@ -86,6 +92,12 @@ def main(argv=None):
             results["amplitude_v"] = output_amplitude(columns, args.frequency, *args.tone)
             results["load_w"] = load_power(columns, args.resistance, *args.tone)
             results["cm_error_mv"] = 1e3 * abs(common_mode_error(columns, *args.tone))
+        if args.efficiency:
+            supplied = sum(supply_power(columns, supply, *args.tone) for supply in SUPPLIES)
+            if supplied <= 0:
+                raise waveforms.WaveformError("the supplies deliver no power over the tone")
+            results["supply_w"] = supplied
+            results["efficiency_pct"] = 100 * results["load_w"] / supplied
         return results
 
     return waveforms.report("tone", args.waveform, needed, measure)

@@ -72,7 +72,8 @@ set num_threads=1
 * KLU stopped at the first step with the package's inductors (timestep too small at 78 fs).
 option method=gear trtol=1 sparse
 save level_pvdd level_vdd H L UP_P DOWN_P UP_N DOWN_N GATE_P_P GATE_N_P GATE_C_P GATE_P_N GATE_N_N GATE_C_N
-save PVDD_DIE PGND_DIE VDD_DIE VSS_DIE i(Lspeaker)
+save PVDD_DIE PGND_DIE VDD_DIE VSS_DIE PVCM_DIE i(Lspeaker)
+save xleg_p.out_die xleg_p.mid xleg_n.out_die xleg_n.mid
 tran 0.5n 3.2u 0 1n
 meas tran pvdd_v find v(level_pvdd) at=10n
 meas tran vdd_v find v(level_vdd) at=10n
@@ -82,6 +83,21 @@ let gate_window = time ge 0.1u
 .include ../stress/bridge_package_check.inc
 echo "gate_max_v = $&gate_max"
 echo "gate worst: $gate_worst"
+
+* drain junctions of the common-mode pair while it is on (State 3)
+* A's drain is OUT's p+ and B's is PVCM's, both in the well on MID; each is the emitter of the
+* kit's vertical PNP. The figure is the highest of the four over their well while GC is low.
+let mid_on_p = ((v(GATE_C_P)-v(PGND_DIE)) lt half_pvdd)*gate_window
+let mid_on_n = ((v(GATE_C_N)-v(PGND_DIE)) lt half_pvdd)*gate_window
+let off_p = 10*(1-mid_on_p)
+let off_n = 10*(1-mid_on_n)
+let junction_a_p = vecmax((v(xleg_p.out_die)-v(xleg_p.mid))*mid_on_p - off_p)
+let junction_b_p = vecmax((v(PVCM_DIE)-v(xleg_p.mid))*mid_on_p - off_p)
+let junction_a_n = vecmax((v(xleg_n.out_die)-v(xleg_n.mid))*mid_on_n - off_n)
+let junction_b_n = vecmax((v(PVCM_DIE)-v(xleg_n.mid))*mid_on_n - off_n)
+let cm_junction = max(max(junction_a_p, junction_b_p), max(junction_a_n, junction_b_n))
+echo "junctions a_p $&junction_a_p b_p $&junction_b_p a_n $&junction_a_n b_n $&junction_b_n"
+echo "cm_junction_v = $&cm_junction"
 
 * die rails and ground against the logic's ground
 let rail = v(PVDD_DIE)-v(PGND_DIE)

@@ -58,6 +58,8 @@ with their reasons in `signoff/pending`.
 | Load power of the efficiency run | 0.35 to 0.45 W | 0.397 W | 0.396 W | 0.396 W | 0.396 W | met |
 | Gain at 20 kHz and 50 mW, PVDD 3.0 and 5.5 V | 11.5 to 12.5 dB | 12.12, 12.08 dB | 12.12, 12.08 dB | 12.11, 12.08 dB | 12.12, 12.09 dB | met |
 | Output common mode per switching period at 0.4 W | within 100 mV | 11.3 mV | 9.3 mV | 17.3 mV | 16.8 mV | met |
+| Output common mode per switching period at 50 mW, PVDD 3.0 V (`signoff sim` at tt and ss_hot, see below) | within 100 mV | 25.7 mV | 36.2 mV | | | met where run |
+| Efficiency over the same 50 mW tone, PVDD 3.0 V, load over all supplies (stretch: the specification's 75 % is at 0.4 W) | 75 %, gates nothing | 78.2 % | 75.6 % | | | met where run |
 | Time constant after the search (extracted `integ1`), searched and measured at the same corner; the code is held after the search, and a part searched at -40 C and used at 125 C is outside 8 % (no bench yet, see Search timing) | at most 8 % | 1.96 % | 4.21 % | 1.15 % | 1.11 % | met at one temperature |
 | Time constant, 30 mismatch samples | at most 8 % | 1.38 to 2.48 % | | | | met |
 | Load power at 20 kHz, 0.4 W input (main_typ, main) | 0.35 to 0.45 W | 0.389 W | 0.388 W | 0.388 W | 0.388 W | met |
@@ -85,13 +87,14 @@ with their reasons in `signoff/pending`.
 | Carrier centre at CLK duty 45 and 55 % | within 20 mV | -0.27, 0.36 mV | -1.19, 1.45 mV | -0.58, 0.75 mV | -0.11, 0.19 mV | met |
 | Summing nodes with the bridge held clipped (integ1, integ2) | 0.85 to 1.35 V | 1.18 to 1.24, 0.91 to 0.97 V | 1.16 to 1.24, 0.92 to 0.95 V | 1.10 to 1.33, 0.88 to 0.93 V | 1.17 to 1.25, 0.92 to 1.02 V | met |
 | PVCM while sourcing 20 mA, PVDD 3.0 and 5.5 V | within 20 mV | -22.6, -14.7 mV | -28.4, -19.0 mV | -18.5, -11.2 mV | -18.9, -11.8 mV | missed at PVDD 3.0, tt and ss_hot |
-| Largest gate-to-source or gate-to-body voltage of any g5v0d10v5 device, bridge in its package, PVDD 3.0 and 5.0 V; at 5.5 V reported (`signoff sim`, see below) | at most 5.5 V | 3.68, 5.66; 6.18 V | 3.63, 5.73; 6.28 V | 3.74, 5.76; 6.26 V | 3.70, 5.73; 6.23 V | missed at PVDD 5.0 V |
-| The same in the whole driver at 0.4 W, PVDD 5.0 V, on a 1 ns step (`driver_gate`, `signoff sim` at tt; XNpn1 of the P leg's gate driver, GC to PGND) | at most 5.5 V | 5.68 V | | | | missed; the other corners not run |
-| The same on `tone_400mw`'s 5 ns step, which does not resolve the gate drivers' stack nodes (CI run of bfa25c1) | at most 5.5 V | 8.40 V | 7.87 V | 8.51 V | 9.09 V | missed |
-| Die PVDD to PGND over PVDD, PVDD 3.0, 5.0 and 5.5 V (`signoff sim`) | 0.9 to 1.1 | 0.92 to 1.08 | 0.94 to 1.07 | 0.94 to 1.06 | 0.92 to 1.07 | met |
-| Die PVDD to PGND at PVDD 5.5 V (`signoff sim`) | at most 6.0 V | 5.92 V | 5.89 V | 5.81 V | 5.89 V | met |
-| Die PGND from die VSS, PVDD 3.0, 5.0 and 5.5 V (`signoff sim`) | at most 0.2 V | 0.14, 0.26, 0.30 V | 0.14, 0.23, 0.27 V | 0.09, 0.21, 0.24 V | 0.13, 0.25, 0.28 V | missed at PVDD 5.0 and 5.5 V |
+| Largest gate-to-source or gate-to-body voltage of any g5v0d10v5 device, bridge in its package, PVDD 3.0 and 5.0 V; at 5.5 V reported (`signoff sim`, see below) | at most 5.5 V | 3.55, 5.56; 6.06 V | 3.44, 5.54; 6.07 V | 3.58, 5.60; 6.10 V | 3.59, 5.60; 6.10 V | missed at PVDD 5.0 V |
+| The same in the whole driver at 0.4 W, PVDD 5.0 V, on a 1 ns step (`driver_gate`, `signoff sim` at tt; XIsensep of the P leg's gate driver, GN to die PVDD) | at most 5.5 V | 5.52 V | | | | missed; the other corners not run |
+| The same on `tone_400mw`'s 5 ns step, which does not resolve the gate drivers' stack nodes (tt: `signoff sim`; the other corners: CI run of bfa25c1, before the common-mode pair's change) | at most 5.5 V | 9.32 V | 7.87 V | 8.51 V | 9.09 V | missed |
+| Die PVDD to PGND over PVDD, PVDD 3.0, 5.0 and 5.5 V (`signoff sim`) | 0.9 to 1.1 | 0.95 to 1.05 | 0.95 to 1.05 | 0.95 to 1.06 | 0.95 to 1.05 | met |
+| Die PVDD to PGND at PVDD 5.5 V (`signoff sim`) | at most 6.0 V | 5.80 V | 5.77 V | 5.76 V | 5.80 V | met |
+| Die PGND from die VSS, PVDD 3.0, 5.0 and 5.5 V (`signoff sim`) | at most 0.2 V | 0.07, 0.16, 0.18 V | 0.07, 0.15, 0.17 V | 0.09, 0.13, 0.15 V | 0.08, 0.16, 0.18 V | met |
 | Shifter and gate driver edges without an input edge, bridge in its package (`signoff sim`) | 0 | 0 | 0 | 0 | 0 | met |
+| Highest forward voltage of a common-mode switch's drain over its well while the pair is on, PVDD 3.0, 5.0 and 5.5 V (`signoff sim`) | at most 0.4 V | 0.27, 0.29, 0.30 V | 0.25, 0.30, 0.31 V | 0.28, 0.28, 0.29 V | 0.26, 0.27, 0.27 V | met |
 | Output power at 1 % THD+N, THD+N at 0.1 W, model agreement | | | | | | not built |
 | Area of the drawn first integrator; the die's decoupling in the two legs (stacked MIM, from the netlist, not drawn) | reported | 114,149 um2; 0.74 mm2 | | | | reported |
 
@@ -106,21 +109,24 @@ more offset or more bursts than these three may exceed 3 mA, and no more samples
 
 The PVCM buffer's margin and the start-up rows come from `signoff sim` runs of `pvcm_loop` and
 `startup` at the four corners on 2026-12-21, after the lag network went into the buffer. The
-package rows come from `signoff sim` runs of `bridge_package` at the four corners on 2026-12-21
-and of `driver_gate` at tt on 2026-12-22, with the die's decoupling in `power_stage`, and the 5 ns
-gate row from the CI run of bfa25c1. The other rows come from the CI run of b1fe2c6, whose
-whole-driver benches had neither the lag network nor the package's inductance and decoupling.
+package rows come from `signoff sim` runs of `bridge_package` at the four corners and of
+`driver_gate` at tt on 2026-12-22, and the two 50 mW rows from `signoff sim` runs of `tone_50mw`
+at PVDD 3.0 V at tt and ss_hot on 2026-12-22, all with the common-mode pairs joined at their
+sources and wells; CI judges the 50 mW rows at every corner and at PVDD 5.5 V as well. The 5 ns
+gate row at tt comes from a `signoff sim` run of `tone_400mw` on 2026-12-22, which read 34.2 mV
+of output common mode at 0.4 W. The other rows come from the CI run of b1fe2c6, whose
+whole-driver benches had neither the lag network, nor the package's inductance and decoupling,
+nor the common-mode pairs as they are now.
 `pvcm_loop` opens the buffer's loop at its sensing input with no load and with 20 mA sourced and
 sunk, and gives the worst of the three; the margin is least sourcing at ss_cold, PVDD 5.5 V.
 
 The NAND stacks of the gate drivers have inner nodes that only junctions and overlap capacitance
 hold, and they need a 1 ns step. On the 5 ns step of `tone_400mw` a charge error below the
-solver's tolerance moves them by volts, and that bench's gate reading (8.40 V at tt, between the
+solver's tolerance moves them by volts, and that bench's gate reading (9.32 V at tt, between the
 gate and the source of XNcn2 inside a stack) is the solver's. `driver_gate` runs the same tone on
-a 1 ns step up to 44 us, past its first negative peak, and its worst pair is XNpn1 of the P leg's
-driver, whose gate is GC and whose body is PGND: OUT's edges lift GC up to 1 V above die PVDD, the
-mechanism of the bridge bench's gate row. The whole 69 us tone at tt read 5.68 V on a 1 ns step
-and 5.69 V on a 0.5 ns step (`doc/failures.md`). The 1 ns run is at tt only.
+a 1 ns step up to 44 us, past its first negative peak, and read 5.52 V at tt, with XIsensep of the
+P leg's driver, whose gate is GN and whose source is die PVDD, as the worst pair. The 1 ns run is
+at tt only.
 
 The small-step overshoot is the output averaged over one carrier period. At ss_cold and PVDD
 5.5 V it follows a wander of the per-period output after the step that the 5 ns step does not
@@ -207,7 +213,7 @@ the reason for each.
 | `mod_logic` | `ip/mod_logic.spice` | state decode and minimum-width filters (majority of the state, its delayed copy and the output), in kit cells |
 | `level_shifter` | `ip/level_shifter.spice` | 1.8 V to PVDD latch set and reset from PGND, with a VDD-absent detector |
 | `gate_driver` | `ip/gate_driver.spice` | break-before-make drive of one leg |
-| `power_stage` | `ip/power_stage.spice` | P, N and the common-mode pair A and B of one leg, with metal estimates and half of the die's decoupling: 1 nF from PVDD to PGND (half of it damped by 2 ohm) and 0.25 nF from PVCM to each rail, in stacked MIM |
+| `power_stage` | `ip/power_stage.spice` | P, N and the common-mode pair A and B of one leg (joined at their sources, both wells on that node), with metal estimates and half of the die's decoupling: 1 nF from PVDD to PGND (half of it damped by 2 ohm) and 0.25 nF from PVCM to each rail, in stacked MIM |
 | `pvcm_buffer` | `ip/pvcm_buffer.spice` | PVDD/2 divider and class-AB buffer for PVCM, with a lag network on each output gate that holds its margin from no load to 20 mA |
 | `tc_replica` | `ip/tc_replica.spice` | replica RC, its charge and reset switches and threshold |
 | `tc_comparator` | `ip/tc_comparator.spice` | auto-zeroed preamplifier and clocked latch |
@@ -244,8 +250,9 @@ in State 3 for the 12.5 us of the search.
 
 No whole-driver bench solves an operating point of the whole driver. Each transient starts with
 `uic` from a defined state: PVDD and its decoupling capacitor and PVCM's 1 uF capacitor are preset
-(the bridge supply came up first), the bridge gates are preset to State 3, and VDD and VDDA ramp
-from zero in 0.2 us while RST_N is low. The clock is held at mid-rail during the ramp and starts a
+(the bridge supply came up first), the bridge gates, the outputs, the common-mode pairs' wells and
+the legs' decoupling are preset to their rest in State 3, and VDD and VDDA ramp from zero in 0.2 us
+while RST_N is low. The clock is held at mid-rail during the ramp and starts a
 quarter period early, so the carrier starts centred. The level shifters' VDD-absent detectors hold
 both legs at mid until VDD is up.
 

@@ -587,3 +587,42 @@ largest readings came at the tone's two peaks, 38.0 and 62.5 us on the 1 ns step
 leg. `driver_gate` read 5.68 V at tt (`signoff sim`, 17.9 CPU minutes). That is the mechanism of
 `package_gate` (the section above), and it stays on the pending list with it. The 1 ns run is at tt only; the
 other corners are read on the 5 ns step alone.
+
+## Common-mode switches starved at PVDD 3.0 V
+
+`tone_50mw` ran at PVDD 3.0 V but was judged there on its gain alone, which the loop holds. With
+a row on the per-period output common mode of the same run (`output_cm_50mw`, 100 mV), the driver
+read 679 mV at ss_hot and 27.7 mV at tt, with 69.5 % efficiency at tt (`signoff sim` of
+`tone_50mw` at PVDD 3.0 V on 2026-12-22, before the change below). A copy of `bridge_package` at
+PVDD 3.0 V read -315 mV at tt and -289 mV at ss_hot in its first periods of State 1 and State 3.
+
+Cause: A and B had their drains joined on MID and their wells on their outer terminals, A's on OUT
+and B's on PVCM. In N's dead time, with the load current out of OUT, OUT fell a body diode below
+PGND and A's p+ drain on MID forward-biased into its well on OUT, so the kit's vertical PNP took
+MID's charge into the substrate and held MID a junction above OUT. When GC fell, the current from
+PVCM to OUT had MID as A's source, so A's drive was V(MID), a few hundred millivolts: A stayed
+nearly off while B fed the forward-biased junction, whose PNP passed the current to the substrate,
+and the PVCM buffer supplied it from PVDD. Hot, the junction opens at a lower voltage. At PVDD
+5.0 V, B lifts MID far enough for A to turn on, so only PVDD 3.0 V showed it. An operating point
+with 0.1 A through the pair read 0.66 to 1.10 ohm (tt, and ss and ff at -40 and 125 C), with the
+old wells as with the new, so no DC bench can see it.
+
+Kept: A and B are joined at their sources (MID), and both wells sit on MID. A p+ drain of the pair
+then stands at most the pair's own drop above its well while the pair is on (at most 0.31 V, where
+the junction passes under 10 uA at ss, 125 C; `bridge_package`, new row `package_cm_junction`,
+0.4 V), and OUT falling below PGND reverse-biases OUT's junction, so A's drive stays near PVCM.
+While the pair is off, MID rests a junction below the higher of OUT and PVCM; OUT's rise to PVDD
+charges the well through OUT's junction, outside State 3. `signoff sim` of `tone_50mw` at PVDD
+3.0 V then read 25.7 mV and 78.2 % at tt and 36.2 mV and 75.6 % at ss_hot; `bridge_package` read
+5.54 to 5.60 V on the gate row at PVDD 5.0 V (5.66 to 5.76 V before) and die PGND 0.07 to 0.18 V
+from VSS at every PVDD (0.21 to 0.30 V before at 5.0 and 5.5 V), and `driver_gate` read 5.52 V
+at tt (5.68 V before); both gate rows stay above 5.5 V. The 0.4 W common mode of `tone_400mw` at
+tt rose from 15.0 mV with the old pair to 34.2 mV (`signoff sim`, same harness), within 100 mV; its
+largest per-period errors sit at the tone's peaks, and the cause has not been analysed.
+
+The whole-driver harness presets MID on PVCM, and the outputs, the package's output nodes and the
+legs' decoupling at their State 3 rest: with MID at zero the `uic` start forward-biased B's drain by
+PVDD/2 and stopped the first step, and with MID alone preset, A charged OUT from zero at once and
+`overload` stopped at 50 ps at ff_cold. With the whole State 3 preset, 1 us copies of `dc_load`,
+`dc_rest`, `tone_50mw` (PVDD 3.0 and 5.5 V), `tone_400mw`, `supply_loss` and `overload` started
+at every corner, and of the three `dc_idle` samples at tt.
