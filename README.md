@@ -58,8 +58,8 @@ with their reasons in `signoff/pending`.
 | Load power of the efficiency run | 0.35 to 0.45 W | 0.397 W | 0.396 W | 0.396 W | 0.396 W | met |
 | Gain at 20 kHz and 50 mW, PVDD 3.0 and 5.5 V | 11.5 to 12.5 dB | 12.12, 12.08 dB | 12.12, 12.08 dB | 12.11, 12.08 dB | 12.12, 12.09 dB | met |
 | Output common mode per switching period at 0.4 W | within 100 mV | 11.3 mV | 9.3 mV | 17.3 mV | 16.8 mV | met |
-| Output common mode per switching period at 50 mW, PVDD 3.0 V (`signoff sim` at tt and ss_hot, see below) | within 100 mV | 25.7 mV | 36.2 mV | | | met where run |
-| Efficiency over the same 50 mW tone, PVDD 3.0 V, load over all supplies (stretch: the specification's 75 % is at 0.4 W) | 75 %, gates nothing | 78.2 % | 75.6 % | | | met where run |
+| Output common mode per switching period at 50 mW, PVDD 3.0 V (`signoff sim` at tt and ss_hot, see below) | within 100 mV | 24.9 mV | 29.8 mV | | | met where run |
+| Efficiency over the same 50 mW tone, PVDD 3.0 V, load over all supplies (stretch: the specification's 75 % is at 0.4 W) | 75 %, gates nothing | 78.4 % | 76.1 % | | | met where run |
 | Time constant after the search (extracted `integ1`), searched and measured at the same corner; the code is held after the search, and a part searched at -40 C and used at 125 C is outside 8 % (no bench yet, see Search timing) | at most 8 % | 1.96 % | 4.21 % | 1.15 % | 1.11 % | met at one temperature |
 | Time constant, 30 mismatch samples | at most 8 % | 1.38 to 2.48 % | | | | met |
 | Load power at 20 kHz, 0.4 W input (main_typ, main) | 0.35 to 0.45 W | 0.389 W | 0.388 W | 0.388 W | 0.388 W | met |
@@ -108,17 +108,17 @@ of `dc_idle`, with output offsets of -10.0, 10.4 and 8.2 mV, made 12, 12 and 30 
 more offset or more bursts than these three may exceed 3 mA, and no more samples have been run.
 
 The PVCM buffer's margin and the start-up rows come from `signoff sim` runs of `pvcm_loop` and
-`startup` at the four corners on 2026-12-21, after the lag network went into the buffer. The
-package rows come from `signoff sim` runs of `bridge_package` at the four corners and of
-`driver_gate` at tt on 2026-12-22, and the two 50 mW rows from `signoff sim` runs of `tone_50mw`
-at PVDD 3.0 V at tt and ss_hot on 2026-12-22, all with the common-mode pairs joined at their
-sources and wells; CI judges the 50 mW rows at every corner and at PVDD 5.5 V as well. The 5 ns
-gate row at tt comes from a `signoff sim` run of `tone_400mw` on 2026-12-22, which read 34.2 mV
-of output common mode at 0.4 W. The other rows come from the CI run of b1fe2c6, whose
-whole-driver benches had neither the lag network, nor the package's inductance and decoupling,
-nor the common-mode pairs as they are now.
-`pvcm_loop` opens the buffer's loop at its sensing input with no load and with 20 mA sourced and
-sunk, and gives the worst of the three; the margin is least sourcing at ss_cold, PVDD 5.5 V.
+`startup` at the four corners on 2026-12-21, after the lag network went into the buffer. The package
+rows come from `signoff sim` runs of `bridge_package` at the four corners and of `driver_gate` at tt
+on 2026-12-22, and the two 50 mW rows from `signoff sim` runs of `tone_50mw` on its 1.25 ns step at
+PVDD 3.0 V at tt and ss_hot on 2026-12-22, all with the common-mode pairs joined at their sources
+and wells; CI judges the 50 mW rows at every corner and at PVDD 5.5 V as well. The 5 ns gate row at
+tt comes from a `signoff sim` run of `tone_400mw` on 2026-12-22, which read 34.2 mV of output common
+mode at 0.4 W. The other rows come from the CI run of b1fe2c6, whose whole-driver benches had
+neither the lag network, nor the package's inductance and decoupling, nor the common-mode pairs as
+they are now. `pvcm_loop` opens the buffer's loop at its sensing input with no load and with 20 mA
+sourced and sunk, and gives the worst of the three; the margin is least sourcing at ss_cold, PVDD
+5.5 V.
 
 The NAND stacks of the gate drivers have inner nodes that only junctions and overlap capacitance
 hold, and they need a 1 ns step. On the 5 ns step of `tone_400mw` a charge error below the
@@ -128,12 +128,13 @@ a 1 ns step up to 44 us, past its first negative peak, and read 5.52 V at tt, wi
 P leg's driver, whose gate is GN and whose source is die PVDD, as the worst pair. The 1 ns run is
 at tt only.
 
-The small-step overshoot is the output averaged over one carrier period. At ss_cold and PVDD
-5.5 V it follows a wander of the per-period output after the step that the 5 ns step does not
-resolve: the same circuits read 17.8 and 30.5 % in two CI runs whose extracted capacitors were
-listed in other orders, and a 26 us copy of `tone_50mw` read 10.2 % with a 1.25 ns step, with no
-wander (`doc/failures.md`). `layout/core.sh` now writes the capacitors in one fixed order, and two
-extractions gave the same netlist, but another machine's floating point may move this figure.
+The small-step overshoot is the output averaged over one carrier period. At ss_cold and PVDD 5.5 V
+it follows a wander of the per-period output after the step that a 5 ns step does not resolve, so
+`tone_50mw` caps its step at 1.25 ns: with the present circuit that corner read 31.8 % on the 5 ns
+step (the `.ci/run` of commit d95cf28), and 7.3, 8.6 and 7.6 % on 2.5, 1.25 and 0.625 ns (`signoff
+sim`, 2026-12-22; `doc/failures.md`). `layout/core.sh` writes the extracted capacitors in one fixed
+order, and two extractions gave the same netlist, but another machine's floating point may move this
+figure.
 
 The bridge edges at zero input are counted in `dc_rest` on a 1.25 ns step, because on `dc_load`'s
 5 ns step one comparator of the resting pair could switch a step before its twin. `dc_load`
@@ -285,12 +286,12 @@ ngspice takes its first step from it. With a 1.25 ns print step, four of the fiv
 at 13 ps with "Timestep too small" in a gate driver, with either solver.
 
 Every whole-driver bench caps its step at 5 ns (`.param max_step` in each deck) except `dc_rest`,
-which counts the idle bridge edges on a 1.25 ns step, and `driver_gate`, which reads the gate
-voltages on a 1 ns step, and `make converge` reruns each of them at tt
-with a four times smaller step. The runs below are of 2026-12-20 outside CI, on commit 8207d10,
-before the output clamps of `integ2`, the resized bank units, the channel drawn in pairs and
-ngspice's default tolerances in the harness, and before `dc_rest` existed. They have not been run
-again since (pending list). The 5 ns figures come from runs of the same circuit (the step from a
+which counts the idle bridge edges on a 1.25 ns step, `tone_50mw`, whose step overshoot needs 1.25
+ns, and `driver_gate`, which reads the gate voltages on a 1 ns step, and `make converge` reruns each
+of them at tt with a four times smaller step. The runs below are of 2026-12-20 outside CI, on commit
+8207d10, before the output clamps of `integ2`, the resized bank units, the channel drawn in pairs
+and ngspice's default tolerances in the harness, and before `dc_rest` existed. They have not been
+run again since (pending list). The 5 ns figures come from runs of the same circuit (the step from a
 copy of `tone_50mw` that stops at 25.5 us, with ngspice's default solver). Step checks of the
 overshoot on later circuits are in `doc/failures.md`.
 

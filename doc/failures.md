@@ -609,16 +609,17 @@ old wells as with the new, so no DC bench can see it.
 
 Kept: A and B are joined at their sources (MID), and both wells sit on MID. A p+ drain of the pair
 then stands at most the pair's own drop above its well while the pair is on (at most 0.31 V, where
-the junction passes under 10 uA at ss, 125 C; `bridge_package`, new row `package_cm_junction`,
-0.4 V), and OUT falling below PGND reverse-biases OUT's junction, so A's drive stays near PVCM.
-While the pair is off, MID rests a junction below the higher of OUT and PVCM; OUT's rise to PVDD
-charges the well through OUT's junction, outside State 3. `signoff sim` of `tone_50mw` at PVDD
-3.0 V then read 25.7 mV and 78.2 % at tt and 36.2 mV and 75.6 % at ss_hot; `bridge_package` read
-5.54 to 5.60 V on the gate row at PVDD 5.0 V (5.66 to 5.76 V before) and die PGND 0.07 to 0.18 V
-from VSS at every PVDD (0.21 to 0.30 V before at 5.0 and 5.5 V), and `driver_gate` read 5.52 V
-at tt (5.68 V before); both gate rows stay above 5.5 V. The 0.4 W common mode of `tone_400mw` at
-tt rose from 15.0 mV with the old pair to 34.2 mV (`signoff sim`, same harness), within 100 mV; its
-largest per-period errors sit at the tone's peaks, and the cause has not been analysed.
+the junction passes under 10 uA at ss, 125 C; `bridge_package`, new row `package_cm_junction`, 0.4
+V), and OUT falling below PGND reverse-biases OUT's junction, so A's drive stays near PVCM. While
+the pair is off, MID rests a junction below the higher of OUT and PVCM; OUT's rise to PVDD charges
+the well through OUT's junction, outside State 3. `signoff sim` of `tone_50mw` at PVDD 3.0 V then
+read 25.7 mV and 78.2 % at tt and 36.2 mV and 75.6 % at ss_hot on the 5 ns step (24.9 mV and 78.4 %,
+29.8 mV and 76.1 % on the 1.25 ns step of the next section); `bridge_package` read 5.54 to 5.60 V on
+the gate row at PVDD 5.0 V (5.66 to 5.76 V before) and die PGND 0.07 to 0.18 V from VSS at every
+PVDD (0.21 to 0.30 V before at 5.0 and 5.5 V), and `driver_gate` read 5.52 V at tt (5.68 V before);
+both gate rows stay above 5.5 V. The 0.4 W common mode of `tone_400mw` at tt rose from 15.0 mV with
+the old pair to 34.2 mV (`signoff sim`, same harness), within 100 mV; its largest per-period errors
+sit at the tone's peaks, and the cause has not been analysed.
 
 The whole-driver harness presets MID on PVCM, and the outputs, the package's output nodes and the
 legs' decoupling at their State 3 rest: with MID at zero the `uic` start forward-biased B's drain by
@@ -626,3 +627,14 @@ PVDD/2 and stopped the first step, and with MID alone preset, A charged OUT from
 `overload` stopped at 50 ps at ff_cold. With the whole State 3 preset, 1 us copies of `dc_load`,
 `dc_rest`, `tone_50mw` (PVDD 3.0 and 5.5 V), `tone_400mw`, `supply_loss` and `overload` started
 at every corner, and of the three `dc_idle` samples at tt.
+
+## Step overshoot at ss_cold, PVDD 5.5 V, on the 5 ns step
+
+With the common-mode pairs joined at their sources, the `.ci/run` of commit d95cf28 read 31.8 %
+for the small-step overshoot at ss_cold and PVDD 5.5 V against 25 %, with 3.7 to 15.8 % at the
+other corners and supplies. The figure follows the per-period output wander after the step, which
+the 5 ns step does not resolve (the section on figures changed between two runs). `signoff sim` of
+`tone_50mw` at that corner read 7.3, 8.6 and 7.6 % with 2.5, 1.25 and 0.625 ns steps, a scatter
+of 1.3 points without a trend, and the 1.25 ns run took 563 s against the 5 ns run's 359 s.
+
+Kept: `tone_50mw` caps its step at 1.25 ns.
