@@ -72,13 +72,17 @@ def test_summing_range_in_both_orders(write_waveform, capsys):
     assert results["summing_min_v"] == pytest.approx(0.95, abs=1e-6)
 
 
-def test_output_that_never_settles_fails(write_waveform, capsys):
+def test_output_that_never_settles_gives_no_recovery_time(write_waveform, capsys):
     columns = overload(1.0)
     time = columns["time"]
     drift = np.clip(time - RELEASE, 0.0, None) * 1e5
     columns["v(outp)"] = columns["v(outp)"] + drift
-    assert recovery.main(run(write_waveform(columns))) == 1
-    assert "Error:" in capsys.readouterr().out
+    assert recovery.main(run(write_waveform(columns))) == 0
+    output = capsys.readouterr()
+    results = parse_results(output.out)
+    assert list(results) == ["summing_max_v", "summing_min_v"]
+    assert results["summing_max_v"] == pytest.approx(1.30, abs=1e-6)
+    assert "has not settled" in output.err
 
 
 def test_recovery_before_hold_falls_fails(write_waveform, capsys):

@@ -27,16 +27,25 @@ def recovery_time(time, output, release, stop, band, period=1e-6, final=2e-6):
 
 
 def measure(columns, overdrive, release, stop, band):
+    """The summing-node range over the window, and the recovery time where the output settles.
+
+    An output that has not settled by the end of the window gives no recovery time, so that row
+    has no value and fails, while the summing-node range, read over the same window either way,
+    is still given.
+    """
     waveforms.hold_released(columns, overdrive, 5e-6)
     time = columns["time"]
     output = columns["v(outp)"] - columns["v(outn)"]
     inside = (time >= overdrive) & (time <= stop)
     summing = np.array([columns[name][inside] for name in SUMMING])
-    return {
-        "recovery_us": 1e6 * recovery_time(time, output, release, stop, band),
-        "summing_max_v": float(summing.max()),
-        "summing_min_v": float(summing.min()),
-    }
+    results = {}
+    try:
+        results["recovery_us"] = 1e6 * recovery_time(time, output, release, stop, band)
+    except waveforms.WaveformError as error:
+        print(f"recovery: no recovery_us: {error}", file=sys.stderr)
+    results["summing_max_v"] = float(summing.max())
+    results["summing_min_v"] = float(summing.min())
+    return results
 
 
 def main(argv=None):

@@ -77,8 +77,8 @@ with their reasons in `signoff/pending`.
 | Bridge edges in 10 us at zero input, matched driver (`dc_rest`, 1.25 ns step) | 0 | 0 | 0 | 0 | 0 | met |
 | Quiescent current, three mismatch samples, whose bridges pass bursts of pulses at zero input (see below) | at most 3 mA | 1.95, 1.51, 1.69 mA | | | | met |
 | Output offset before any trim, matched driver; three mismatch samples | reported | 0.0 mV; -9.1, 8.6, 3.6 mV | 0.0 mV | 0.0 mV | 1.9 mV | reported |
-| Recovery after a 6 dB overdrive | at most 5 us | not settled | 9.8 us | not settled | 4.3 us | missed |
-| Summing nodes in the overdrive | 0.85 to 1.35 V | no value | 0.92 to 1.24 V | no value | 0.93 to 1.24 V | no value at tt and ss_cold |
+| Recovery after a 6 dB overdrive (CI run of 719142a) | at most 5 us | 4.25 us | 6.8 us | 8.75 us | 5.25 us | missed at ss_hot, ss_cold and ff_cold |
+| Summing nodes in the overdrive and its recovery, read over the whole window whether or not the output settles (CI run of 719142a) | 0.85 to 1.35 V | 0.92 to 1.24 V | 0.92 to 1.25 V | 0.89 to 1.31 V | 0.93 to 1.24 V | met |
 | Level shifter output with its input low, PVDD 3.0 and 5.5 V | at most 0.5 V | 0.05, 0.11 V | 0.06, 0.11 V | 0.05, 0.10 V | 0.05, 0.10 V | met |
 | VDD detector margin, PVDD 3.0 and 5.5 V | at least 0 mV | 100, 193 mV | 100, 198 mV | 97, 190 mV | 102, 193 mV | met |
 | Filter output for a 3.5 ns pulse; width of 9 and 20 ns pulses | at most 0.5 V; within 1 ns | 1.1 mV; 9.22, 20.26 ns | 1.3 mV; 9.24, 20.45 ns | 0.9 mV; 9.04, 20.22 ns | 0.8 mV; 9.14, 20.14 ns | met |
@@ -114,7 +114,8 @@ on 2026-12-22, and the two 50 mW rows from `signoff sim` runs of `tone_50mw` on 
 PVDD 3.0 V at tt and ss_hot on 2026-12-22, all with the common-mode pairs joined at their sources
 and wells; CI judges the 50 mW rows at every corner and at PVDD 5.5 V as well. The 5 ns gate row at
 tt comes from a `signoff sim` run of `tone_400mw` on 2026-12-22, which read 34.2 mV of output common
-mode at 0.4 W. The other rows come from the CI run of b1fe2c6, whose whole-driver benches had
+mode at 0.4 W. The two overload rows come from the `.ci/run` of commit 719142a, on the present
+circuit. The other rows come from the CI run of b1fe2c6, whose whole-driver benches had
 neither the lag network, nor the package's inductance and decoupling, nor the common-mode pairs as
 they are now. `pvcm_loop` opens the buffer's loop at its sensing input with no load and with 20 mA
 sourced and sunk, and gives the worst of the three; the margin is least sourcing at ss_cold, PVDD

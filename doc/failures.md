@@ -638,3 +638,17 @@ the 5 ns step does not resolve (the section on figures changed between two runs)
 of 1.3 points without a trend, and the 1.25 ns run took 563 s against the 5 ns run's 359 s.
 
 Kept: `tone_50mw` caps its step at 1.25 ns.
+
+## Summing-node rows voided by an unsettled recovery
+
+The overload post exited with an error whenever the output had not settled by the end of its
+window, and the sign-off then had no value for any of the run's figures, the summing-node range
+included. Two runs of the present circuit, whose extracted `integ1` differed in the last digit of
+one capacitor, read the recovery at ss_cold as not settled (`signoff sim`, 2026-12-22) and as
+8.75 us (the `.ci/run` of commit 719142a), so the summing-node rows had no value in one and were
+met at every corner in the other (0.89 to 1.31 V at ss_cold). The summing-node range is read over
+the same window either way.
+
+Kept: `tools/recovery.py` prints the summing-node range always, and leaves out the recovery time
+when the output has not settled, so that row alone has no value and fails. On the unsettled
+ss_cold run it reads 0.886 to 1.307 V.
