@@ -20,6 +20,14 @@ def supply_current(columns, supply, start, stop):
     return waveforms.mean(columns["time"], -columns[f"i(v{supply})"], start, stop)
 
 
+def efficiency(columns, load, start, stop):
+    """Power the supplies deliver over a window, and the load's share of it in percent."""
+    supplied = sum(supply_power(columns, supply, start, stop) for supply in SUPPLIES)
+    if supplied <= 0:
+        raise waveforms.WaveformError("the supplies deliver no power in the window")
+    return supplied, 100 * load / supplied
+
+
 def measure(columns, idle, loaded, resistance, settle=5e-6):
     waveforms.hold_released(columns, min(idle[0], loaded[0]) if loaded is not None else idle[0], settle)
     time = columns["time"]
@@ -38,12 +46,8 @@ def measure(columns, idle, loaded, resistance, settle=5e-6):
         return results
     current = columns["i(lspeaker)"]
     load = resistance * waveforms.mean(time, current * current, *loaded)
-    supplied = sum(supply_power(columns, supply, *loaded) for supply in SUPPLIES)
-    if supplied <= 0:
-        raise waveforms.WaveformError("the supplies deliver no power in the loaded window")
     results["load_w"] = load
-    results["supply_w"] = supplied
-    results["efficiency_pct"] = 100 * load / supplied
+    results["supply_w"], results["efficiency_pct"] = efficiency(columns, load, *loaded)
     return results
 
 

@@ -12,13 +12,16 @@ SUMMING = ("v(xdut.xinteg1.sp)", "v(xdut.xinteg1.sn)", "v(xdut.xinteg2.sp)", "v(
 
 
 def recovery_time(time, output, release, stop, band, period=1e-6, final=2e-6):
-    """Seconds from release until the per-period mean of output stays within band of its final value."""
+    """Seconds from release until the per-period mean of output stays within band of its final value.
+
+    None if the output has not settled by the end of the window.
+    """
     points, means = waveforms.moving_mean(time, output, period, release - period, stop, period / 20)
     target = waveforms.mean(time, output, stop - final, stop)
     outside = np.abs(means - target) > band
     ending = means[points >= stop - final]
     if outside[-1] or ending.max() - ending.min() > band:
-        raise waveforms.WaveformError(f"the output has not settled within {band:g} V by the end of the window")
+        return None
     if not outside.any():
         return 0.0
     # Date each mean at the centre of its period
@@ -39,10 +42,12 @@ def measure(columns, overdrive, release, stop, band):
     inside = (time >= overdrive) & (time <= stop)
     summing = np.array([columns[name][inside] for name in SUMMING])
     results = {}
-    try:
-        results["recovery_us"] = 1e6 * recovery_time(time, output, release, stop, band)
-    except waveforms.WaveformError as error:
-        print(f"recovery: no recovery_us: {error}", file=sys.stderr)
+    recovery = recovery_time(time, output, release, stop, band)
+    if recovery is None:
+        print(f"recovery: no recovery_us: the output has not settled within {band:g} V by the end of the window",
+              file=sys.stderr)
+    else:
+        results["recovery_us"] = 1e6 * recovery
     results["summing_max_v"] = float(summing.max())
     results["summing_min_v"] = float(summing.min())
     return results

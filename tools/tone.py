@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 import waveforms
-from efficiency import SUPPLIES, supply_power
+from efficiency import SUPPLIES, efficiency
 
 CARRIER_PERIOD = 1e-6
 
@@ -93,11 +93,7 @@ def main(argv=None):
             results["load_w"] = load_power(columns, args.resistance, *args.tone)
             results["cm_error_mv"] = 1e3 * abs(common_mode_error(columns, *args.tone))
         if args.efficiency:
-            supplied = sum(supply_power(columns, supply, *args.tone) for supply in SUPPLIES)
-            if supplied <= 0:
-                raise waveforms.WaveformError("the supplies deliver no power over the tone")
-            results["supply_w"] = supplied
-            results["efficiency_pct"] = 100 * results["load_w"] / supplied
+            results["supply_w"], results["efficiency_pct"] = efficiency(columns, results["load_w"], *args.tone)
         return results
 
     return waveforms.report("tone", args.waveform, needed, measure)
